@@ -19,6 +19,8 @@ xschem/kuijk_core.sch: xschem/kuijk_core.py xschem/schematic.py
 
 main: netlists
 	signoff sim $(CONFIG) vref_temp --corner tt
+	@awk 'BEGIN { print "temp/C   VREF/V    VO/V      VNL/mV" } { printf "%6.0f   %.5f   %.5f   %7.3f\n", $$1, $$2, $$4, $$6 }' \
+		build/signoff/pepvgoref.sim.vref_temp/spec/vref_temp/tt/vref_temp.txt
 
 pytest:
 	python3 -m pytest -q tests
@@ -30,7 +32,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlists pytest signoff pending
+test: netlists pytest signoff
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ Cload vref 0 5p
 dc temp -40 125 15
 let vo = v(xdut.vo)
 let vnl_mv = (v(xdut.xloops.vbe2) - v(xdut.xloops.vbe3))*1e3
-print v(vref) vo vnl_mv
+wrdata vref_temp.txt v(vref) vo vnl_mv
 let spread_mv = (maximum(v(vref)) - minimum(v(vref)))*1e3
 echo "vref_spread_mv = $&spread_mv"
 .endc

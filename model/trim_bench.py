@@ -15,8 +15,7 @@ from pepvgoref_model.ngspice import Session, SimulationError  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BITS = {"r2": 7, "r4": 6, "r5": 5}
 ROOM, HOT = 27.0, 80.0
-FIT_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
-SWEEP_TEMPS = list(np.linspace(-40, 125, 12))
+SWEEP_TEMPS = [float(celsius) for celsius in np.linspace(-40, 125, 12)]
 MAX_PASSES = 4
 R2B_OHMS = 99.7e3
 DEAD_UA = 0.8
@@ -25,17 +24,31 @@ DECK = """* trim at {corner}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/netlist/pepvgoref.spice"
-.param r2code=64 r4code=32 r5code=16 pin_rise=10n
-.include "{root}/benches/trim_pins.spice"
+{pins}
 Vdd vdd 0 {vdd}
 Xdut vdd 0 vref r2[6] r2[5] r2[4] r2[3] r2[2] r2[1] r2[0] r4[5] r4[4] r4[3] r4[2] r4[1] r4[0]
 + r5[4] r5[3] r5[2] r5[1] r5[0] pepvgoref
 Cload vref 0 5p
-* diode for the VGO fit, at a constant 4 uA
+.end
+"""
+
+FIT_DECK = """* VGO fit at {corner}: one pnp_05v5_W3p40L3p40 at a constant 4 uA
+.include "{header}"
 Icharacter 0 character 4u
 Xcharacter 0 0 character sky130_fd_pr__pnp_05v5_W3p40L3p40
 .end
 """
+
+
+def pin_sources(vdd):
+    """Trim pins as plain DC levels through 1 kOhm, at mid-scale codes. They hold no transient
+    function, so that an operating point found by ngspice's transient fallback sees the codes."""
+    lines = []
+    for name, bits in BITS.items():
+        for bit in range(bits):
+            level = vdd if bit == bits - 1 else 0.0
+            lines += [f"V{name}_{bit} {name}_drive{bit} 0 DC {level:g}", f"R{name}_{bit} {name}_drive{bit} {name}[{bit}] 1k"]
+    return "\n".join(lines)
 
 
 class Chip:
@@ -47,9 +60,22 @@ class Chip:
         self.codes = {name: 2 ** (bits - 1) for name, bits in BITS.items()}
         self.temperature = None
 
-    def load(self, deck):
+    def fit(self, deck):
+        """VGO and eta of this corner's pnp, from its own small circuit in the same session."""
         for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue", f"source {deck}"):
             self.session.command(line)
+        self.session.command(f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}")
+        temps = self.session.vector("temp-sweep")
+        if len(temps) != len(SWEEP_TEMPS) or max(abs(a - b) for a, b in zip(temps, SWEEP_TEMPS)) > 1e-6:
+            raise SimulationError(f"the fit's temperature sweep ran at {temps}")
+        return fit_vbe(SWEEP_TEMPS, self.session.vector("v(character)"), t0_c=ROOM, x=0.0)
+
+    def load(self, deck):
+        self.session.command(f"source {deck}")
+        # Self-biased blocks put a fold in the supply path of source stepping, so some codes
+        # only converge by ngspice's transient operating point. It runs 100 us, where the
+        # slowest start-up settles in about 20 us, so that its result is the settled one.
+        self.session.command("optran 1 1 1 100n 100u 0")
 
     def set_temperature(self, celsius):
         if celsius != self.temperature:
@@ -76,15 +102,15 @@ class Chip:
         self.solve()
         return self.session.value("v(xdut.xloops.vbe3)") - self.session.value("v(xdut.xloops.vbe2)")
 
-    def character_vbe(self):
-        self.session.command("op")
-        return self.session.value("v(character)")
 
 
-def trial(chip, name, measure):
+def trial(chip, name, measure, trace):
     def at(code):
         chip.set_code(name, code)
-        return measure()
+        value = measure()
+        trace.write(f"{chip.temperature:g} C {name} {code}: {value:.7f}\n")
+        trace.flush()
+        return value
     return at
 
 
@@ -101,16 +127,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "trim.cir"
     deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER", ""), header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd))
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, pins=pin_sources(vdd)))
+    fit_deck = folder / "fit.cir"
+    fit_deck.write_text(FIT_DECK.format(corner=os.environ.get("SIGNOFF_CORNER", ""), header=os.environ["SIGNOFF_HEADER"]))
     chip = Chip(folder, vdd)
+    fit = chip.fit(fit_deck)
     chip.load(deck)
+    trace = open(folder / "trim_search.log", "w")
 
-    # VGO and eta of this corner's pnp
-    vbe = []
-    for celsius in FIT_TEMPS:
-        chip.set_temperature(celsius)
-        vbe.append(chip.character_vbe())
-    fit = fit_vbe(FIT_TEMPS, vbe, t0_c=ROOM, x=0.0)
     print(f"vgo_v = {fit.vgo:.6f}")
     print(f"eta = {fit.eta:.4f}")
 
@@ -120,9 +144,9 @@ def main():
     while True:
         passes += 1
         before = (chip.codes["r5"], chip.codes["r2"])
-        r5 = search_code(trial(chip, "r5", chip.vnl), 0.0, BITS["r5"])
+        r5 = search_code(trial(chip, "r5", chip.vnl, trace), 0.0, BITS["r5"])
         chip.set_code("r5", r5.code)
-        r2 = search_code(trial(chip, "r2", chip.vref), fit.vgo, BITS["r2"])
+        r2 = search_code(trial(chip, "r2", chip.vref, trace), fit.vgo, BITS["r2"])
         chip.set_code("r2", r2.code)
         if (r5.code, r2.code) == before or passes == MAX_PASSES:
             break
@@ -131,7 +155,7 @@ def main():
 
     # r4 at the hot temperature, onto VREF at room temperature
     chip.set_temperature(HOT)
-    r4 = search_code(trial(chip, "r4", chip.vref), vref_room, BITS["r4"])
+    r4 = search_code(trial(chip, "r4", chip.vref, trace), vref_room, BITS["r4"])
     chip.set_code("r4", r4.code)
 
     # trimmed curve

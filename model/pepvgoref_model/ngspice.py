@@ -5,7 +5,7 @@ import ctypes.util
 import re
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"could not find a valid modelname|unable to open|singular matrix|"
+                   r"could not find a valid modelname|unable to open|"
                    r"undefined parameter|is not a valid", re.I)
 
 

@@ -1,0 +1,111 @@
+# pepvgoref
+
+pepvgoref is a curvature-corrected bandgap reference on SKY130 that biases the CDR and laser driver
+of an optical-link transceiver. It is a Kuijk bandgap with VGO extraction: a third diode, Q3, runs
+on a current that VREF itself sets (I3 = VREF/R5), so VNL = VBE2 - VBE3 carries a pure T ln T term,
+and a summer adds it to the core's output with a gain G = eta - 1. VREF then sits at the VGO of the
+pnp_05v5, about 1.11 V, from a 1.62 to 1.98 V supply over -40 to 125 C, after a two-temperature
+trim (r5 and r2 at 27 C, r4 at 80 C).
+
+    VREF = VBE2 + (R2/R1)(VBE2 - VBE1) + G (VBE2 - VBE3)
+
+The design follows *Modified Kuijk Bandgap Reference with VGO Extraction* (sections 2.2, 3.2 and
+3.3), carried to 1.8 V devices with transistor-level amplifiers in place of the macromodels used
+there.
+
+## Block diagram
+
+            VDD ──────┬───────────────┬──────────────────────┬───────────────────┐
+      ┌────────┐ NB   │  ┌─────────┐  │ VO  ┌─────────┐ VREF  │  ┌─────────────┐  │
+      │  bias  ├──────┼─>│core_ota ├──┼────>│ summer  ├───────┼─>│  bootstrap  │  │
+      │ β-mult │ SU   │  │ 2-stage │  │  ┌─>│ R3, R4  │ 5 pF  │  │ OTA, pass P │  │
+      │ +start ├──────┘  │ + kick  │  │  │┌>│ r4 code │       │  │ R5, r5 code │  │
+      └────────┘         └──▲───▲──┘  │  ││ └─────────┘       │  └──────┬──────┘  │
+                         INP│   │INN  │  ││ VBE2  VBE3        │         │ I3 = VREF/R5
+      ┌─────────────────────┴───┴─────┴──┴┴───────────────────┴─────────▼──────────┐
+      │ kuijk_core: R2a, R2b, R1 with the r2 tap string and two switch trees,      │
+      │ Q1 8x, Q2 1x, Q3 1x pnp_05v5_W3p40L3p40                                    │
+      └────────────────────────────────────────────────────────────────────────────┘
+
+| Cell | Function |
+|---|---|
+| kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces; a 7-bit tree of nfet_01v8 switches takes the r2 tap to INN. INP reaches VBE2 through a copy of the tree, so both inputs see the same switches and the same leakage. A 0.13 pF capacitor from VO to INN closes the loop above the trees' pole. |
+| core_ota | Two-stage Miller OTA, nfet_01v8_lvt pair (W 40, L 4) on 4 uA, lvt PMOS output stage driving VO. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal. |
+| summer | Degenerated lvt pair with NMOS and PMOS cascodes; its output current flows into VREF through R4 from VO. r4[5:0] trims R3. |
+| bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device, with an M = 1 mirror for I3. r5[4:0] trims R5 at its foot. |
+| bias | Weak-inversion beta multiplier on res_high_po with its start-up; NB is the gate line of the NMOS unit (W 2, L 4, 1 uA at tt, 27 C), SU the tail current of the kick's sense pair. |
+
+The leaf cells are xschem schematics in xschem/. kuijk_core.sch is typed out by
+xschem/kuijk_core.py, which also writes its symbol; the other schematics are edited as they are.
+The top level, netlist/pepvgoref.spice, is hand-written SPICE.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | ground | 0 V | |
+| VREF | output | about 1.11 V | reference; drives gates only, 5 pF allowed, source resistance about 160 kOhm |
+| r2[6:0] | input | static CMOS | R2/R1 tap, 64 at mid-scale, higher code raises VREF |
+| r4[5:0] | input | static CMOS | summer gain G, 32 at mid-scale, higher code raises G |
+| r5[4:0] | input | static CMOS | I3, 16 at mid-scale, higher code raises I3 |
+
+## Results
+
+These figures come from `signoff run signoff/pepvgoref.toml` on 2026-12-25 (spec/table.md of that
+run), on the schematic netlists that xschem writes into build/xschem. No cell is drawn yet, so none
+is from an extracted layout. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C)
+and ff (1.98 V, 125 C, low R and C) unless it names its corner. The mismatch row trims 30 fixed-seed
+samples at tt, each by the same procedure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 7.2929 | ppm/C | ss_1v62_m40 | 6.9846 | 7.2929 | met on the schematic |
+| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 20.918 | ppm/C | tt sample 24 | 4.2339 | 20.918 | met on the schematic |
+| PSRR at DC, 5 pF on VREF | at least 45 | 51.888 | dB | ff_1v98_125 | 51.888 | 65.827 | met on the schematic |
+| phase margin of the Kuijk core loop | at least 50 | 67.744 | deg | ff_1v98_125 | 67.744 | 76.711 | met on the schematic |
+| phase margin of the bootstrap loop | at least 50 | 69.531 | deg | ff_1v98_125 | 69.531 | 98.34 | met on the schematic |
+| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 17.364 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 17.364 | met on the schematic |
+| supply current, 27 C, 1.8 V, typical | at most 80 | 38.546 | uA | tt | 38.546 | 38.546 | met on the schematic |
+| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3469 | uV/rtHz | tt | 1.3469 | 1.3469 | met on the schematic |
+| stretch: TC after trim at typical | at most 8 | 6.9846 | ppm/C | tt | 6.9846 | 6.9846 | met on the schematic (stretch) |
+| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 12.971 | dB | ss_1v62_m40 | 12.971 | 18.047 | missed on the schematic (stretch) |
+| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1119 | V | tt | 1.1119 | 1.1119 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.23303 | mV | ss_1v62_m40 | 0.10547 | 0.23303 | met on the schematic |
+| model's trimmed VREF(T) against the transistors run with the model's codes, worst of seven temperatures | at most 0.5 |  | mV |  |  |  | not measured |
+
+The model row has no bench yet; it and the other open items are listed in signoff/pending. The
+untrimmed VREF at mid-scale codes is 1.112 V at tt against a fitted VGO of 1.110 V. The r2 steps
+around the chosen codes are 0.52 to 0.56 mV.
+
+## Use
+
+Two commands do all the set-up, from a clone with the tools below installed:
+
+    make          # netlists the cells and prints VREF from -40 to 125 C at mid-scale codes (tt)
+    make test     # netlists, runs the Python tests and signoff run on each configuration in signoff/
+
+`.ci/run` installs the Python packages and any missing system package, then runs `make test` and
+prints signoff/pending. Longer sweeps are not part of the test target.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: `signoff run signoff/pepvgoref.toml`. Only SIGNOFF PASS, its last line, is signed off. |
+| ngspice 45 with libngspice | every bench; the trim bench drives one ngspice session through libngspice |
+| xschem | netlists the leaf cells |
+| Python 3 with numpy and pytest | the trim bench, the measurement code in model/ and its tests |
+| SKY130 under $PDK_ROOT | devices and corners |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells, their symbols, xschemrc and the generator of kuijk_core |
+| netlist/ | the top level |
+| benches/ | ngspice decks, one for each row's bench |
+| model/ | the trim bench and the measurement code (VGO fit, box TC, trim picks, settling time) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, tests/cases/ (inputs written here) and tests/faults/ (planted bugs) |
+| doc/ | design review table and design notes |

@@ -1,0 +1,16 @@
+# Core loop phase margin lost at the OTA inputs
+
+**Seen.** The first whole circuit (tt, 27 C) gave 34 deg in pm_core, although the core OTA had
+69 deg with a plain resistor core around it. At ss, 1.62 V, -40 C it fell to 17 deg.
+
+**Cause.** INN reaches the OTA through the r2 tap string and seven series switches of the tree,
+and INP through the matching path. Both sources are tens of kOhm at tt and megohms at ss and
+-40 C, where the switches pass about 0.83 V with 1.62 V on their gates. Against the input pair's
+gate capacitance (1.5 pF for the first pair) this puts a pole close to the loop's unity-gain
+frequency, and above it the positive-feedback INP path is no longer outweighed.
+
+**Fix.** A feedforward capacitor from VO to INN (CFF in kuijk_core, 0.13 pF, about a fifth of
+the pair's gate capacitance) closes the loop capacitively above the tree's pole. The input pair
+went from W 160 to W 40 (L 4), which cuts the gate capacitance by four, and the string pieces
+went from L 5 to W 2 L 1, which cuts the tap's Thevenin resistance to about 11 kOhm. pm_core
+then read 67.7 to 76.7 deg at the three corners (schematic, signoff run of 2026-12-25).
