@@ -198,3 +198,12 @@ C {lab_pin.sym} 2780 120 0 0 {name=l120 lab=start}
 C {lab_pin.sym} 2820 150 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 2820 120 0 0 {name=l122 lab=VSS}
 T {pulls the PMOS gates down} 2830 110 0 0 0.2 0.2 {}
+T {estimated wire loads, removed once the cell is drawn} 3200 -85 0 0 0.3 0.3 {}
+C {capa.sym} 3200 0 0 0 {name=CW0 m=1 value=100f}
+C {lab_pin.sym} 3200 -30 0 0 {name=l123 lab=NB}
+C {lab_pin.sym} 3200 30 0 0 {name=l124 lab=VSS}
+T {estimated wire load} 3220 -10 0 0 0.2 0.2 {}
+C {capa.sym} 3200 120 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} 3200 90 0 0 {name=l125 lab=SU}
+C {lab_pin.sym} 3200 150 0 0 {name=l126 lab=VSS}
+T {estimated wire load} 3220 110 0 0 0.2 0.2 {}

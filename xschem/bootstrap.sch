@@ -389,3 +389,12 @@ C {lab_pin.sym} 3580 720 0 0 {name=l264 lab=r5[4]}
 C {lab_pin.sym} 3620 750 0 0 {name=l265 lab=VSS}
 C {lab_pin.sym} 3620 720 0 0 {name=l266 lab=VSS}
 T {R_on under 0.05 % of R5} 3630 710 0 0 0.2 0.2 {}
+T {estimated wire loads, removed once the cell is drawn} 4000 -85 0 0 0.3 0.3 {}
+C {capa.sym} 4000 0 0 0 {name=CW0 m=1 value=10f}
+C {lab_pin.sym} 4000 -30 0 0 {name=l267 lab=PASS_GATE}
+C {lab_pin.sym} 4000 30 0 0 {name=l268 lab=VSS}
+T {estimated wire load} 4020 -10 0 0 0.2 0.2 {}
+C {capa.sym} 4000 120 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} 4000 90 0 0 {name=l269 lab=I3}
+C {lab_pin.sym} 4000 150 0 0 {name=l270 lab=VSS}
+T {estimated wire load} 4020 110 0 0 0.2 0.2 {}

@@ -105,3 +105,8 @@ C {lab_pin.sym} 1580 720 0 0 {name=l63 lab=kick}
 C {lab_pin.sym} 1620 750 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1620 720 0 0 {name=l65 lab=VSS}
 T {outpulls the mirror load} 1630 710 0 0 0.2 0.2 {}
+T {estimated wire loads, removed once the cell is drawn} 2000 -85 0 0 0.3 0.3 {}
+C {capa.sym} 2000 0 0 0 {name=CW0 m=1 value=10f}
+C {lab_pin.sym} 2000 -30 0 0 {name=l66 lab=gate2}
+C {lab_pin.sym} 2000 30 0 0 {name=l67 lab=VSS}
+T {estimated wire load} 2020 -10 0 0 0.2 0.2 {}

@@ -603,3 +603,8 @@ C {lab_pin.sym} 6780 720 0 0 {name=l407 lab=nc}
 C {lab_pin.sym} 6820 750 0 0 {name=l408 lab=VSS}
 C {lab_pin.sym} 6820 720 0 0 {name=l409 lab=VSS}
 T {1 uA copy of the cell} 6830 710 0 0 0.2 0.2 {}
+T {estimated wire loads, removed once the cell is drawn} 7200 -85 0 0 0.3 0.3 {}
+C {capa.sym} 7200 0 0 0 {name=CW0 m=1 value=10f}
+C {lab_pin.sym} 7200 -30 0 0 {name=l410 lab=g}
+C {lab_pin.sym} 7200 30 0 0 {name=l411 lab=VSS}
+T {estimated wire load} 7220 -10 0 0 0.2 0.2 {}
