@@ -52,9 +52,10 @@ The top level, netlist/pepvgoref.spice, is hand-written SPICE.
 
 ## Results
 
-These figures come from `signoff run signoff/pepvgoref.toml` on 2026-12-25 (spec/table.md of that
-run), on the schematic netlists that xschem writes into build/xschem. No cell is drawn yet, so none
-is from an extracted layout. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C)
+These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
+clone on 2026-12-25 (spec/table.md of that run, 13 minutes on 8 cores). They are simulated on
+the schematic netlists that xschem writes into build/xschem. No cell is drawn yet, so none is from
+an extracted layout. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C)
 and ff (1.98 V, 125 C, low R and C) unless it names its corner. The mismatch row trims 30 fixed-seed
 samples at tt, each by the same procedure.
 
@@ -63,13 +64,13 @@ samples at tt, each by the same procedure.
 | TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 7.2929 | ppm/C | ss_1v62_m40 | 6.9846 | 7.2929 | met on the schematic |
 | worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 20.918 | ppm/C | tt sample 24 | 4.2339 | 20.918 | met on the schematic |
 | PSRR at DC, 5 pF on VREF | at least 45 | 51.888 | dB | ff_1v98_125 | 51.888 | 65.827 | met on the schematic |
-| phase margin of the Kuijk core loop | at least 50 | 67.744 | deg | ff_1v98_125 | 67.744 | 76.711 | met on the schematic |
-| phase margin of the bootstrap loop | at least 50 | 69.531 | deg | ff_1v98_125 | 69.531 | 98.34 | met on the schematic |
-| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 17.364 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 17.364 | met on the schematic |
+| phase margin of the Kuijk core loop | at least 50 | 67.752 | deg | ff_1v98_125 | 67.752 | 76.717 | met on the schematic |
+| phase margin of the bootstrap loop | at least 50 | 69.416 | deg | ff_1v98_125 | 69.416 | 98.191 | met on the schematic |
+| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 17.395 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 17.395 | met on the schematic |
 | supply current, 27 C, 1.8 V, typical | at most 80 | 38.546 | uA | tt | 38.546 | 38.546 | met on the schematic |
 | output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3469 | uV/rtHz | tt | 1.3469 | 1.3469 | met on the schematic |
 | stretch: TC after trim at typical | at most 8 | 6.9846 | ppm/C | tt | 6.9846 | 6.9846 | met on the schematic (stretch) |
-| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 12.971 | dB | ss_1v62_m40 | 12.971 | 18.047 | missed on the schematic (stretch) |
+| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 12.895 | dB | ss_1v62_m40 | 12.895 | 17.915 | missed on the schematic (stretch) |
 | VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1119 | V | tt | 1.1119 | 1.1119 | met on the schematic |
 | after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.23303 | mV | ss_1v62_m40 | 0.10547 | 0.23303 | met on the schematic |
 | model's trimmed VREF(T) against the transistors run with the model's codes, worst of seven temperatures | at most 0.5 |  | mV |  |  |  | not measured |
@@ -77,6 +78,10 @@ samples at tt, each by the same procedure.
 The model row has no bench yet; it and the other open items are listed in signoff/pending. The
 untrimmed VREF at mid-scale codes is 1.112 V at tt against a fitted VGO of 1.110 V. The r2 steps
 around the chosen codes are 0.52 to 0.56 mV.
+
+![VREF after trim](doc/plots/vref_trimmed.png)
+
+The plot is drawn by doc/plots/vref_trimmed.py from the trim bench's logs of that run.
 
 ## Use
 

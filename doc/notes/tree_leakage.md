@@ -1,7 +1,7 @@
 # Switch-tree leakage bent VREF up at 125 C
 
 **Seen.** After trim at tt, VREF was flat within 0.6 mV from -40 to 95 C and then rose by 5 mV
-at 125 C, so the box TC was 28 ppm/C (trim bench, tt, tree switches W 4).
+at 125 C, so the box TC was 28 ppm/C (trim bench on the schematic, signoff sim at tt, tree switches W 4).
 
 **Cause.** The 254 switches of the r2 tree carry junction leakage, about 45 pA a junction at
 125 C for W 4. It is drawn from the tap string and so flows through R2a; VO gains
@@ -10,8 +10,9 @@ rise entirely, which located it.
 
 **Fix.** INP now sees a copy of the tree whose leaves are all VBE2, so both branches lose the same
 current and the Q1:Q2 current ratio holds. What remains goes as the switch width, so the tree uses
-W 2. Narrower switches (W 0.5 and W 1) cut the TC to 2.5 to 3 ppm/C at tt but barely conduct at
+W 2. Narrower switches (W 0.5 and W 1) cut the TC to 2.5 to 3.1 ppm/C at tt (trim bench on the
+schematic, signoff sim) but barely conduct at
 ss, 1.62 V, -40 C, where they pass 0.83 V: R_on is 3.1 MOhm (W 0.5) and 0.66 MOhm (W 1) against
-0.21 MOhm at W 2. The core then took 45 us to settle after start-up and the trim search met false
-operating points, so W 2 was kept. The leakage remains the largest TC term after trim; see the
-pending list.
+0.21 MOhm at W 2 (one switch in ngspice at ss, -40 C). The core then took 45 us to settle after start-up and the trim search met false
+operating points, so W 2 was kept: 7.0 to 7.3 ppm/C at the three corners in the CI run of 2026-12-25. The
+leakage remains the largest TC term after trim; see the pending list.
