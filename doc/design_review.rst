@@ -30,7 +30,8 @@ exists.
      - r2 taps an interpolating string of 127 short units laid across a section of four R1 units
        in parallel, chosen by a 7-bit switch tree; r4 has six bits with graded segments.
        Seven bits at 0.8 mV cannot span +-60 mV, so the r2 range is about +-39 mV at steps of at
-       most 0.66 mV (see the note on the r2 range).
+       most 0.66 mV (schematic: a behavioural-amplifier run of the core and the trim bench's
+       printed steps; see the note on the r2 range).
      - The trim bench prints the step on each side of every chosen code. The model's full code
        sweep and the model test with r2's leftover error at half a step need the model: pending.
    * - DR3

@@ -2,7 +2,7 @@
 
 **Seen.** The trim bench, which runs .op after every code change in one session, found at
 ss, 1.62 V, 27 C an operating point with VO at 0.28 V, VREF at 0.04 V and 0.16 nA in the core
-branches, with the kick's inverter resting halfway.
+branches, with the kick's inverter resting halfway (schematic, trim bench under signoff sim).
 
 **Cause.** The first kick compared a copy of the output stage's current with a copy of its sink
 current. With VREF dead, R4 draws about 1.5 uA from VO into the summer, and the sense took that
