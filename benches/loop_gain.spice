@@ -1,9 +1,8 @@
 * Loop gain by double injection: Vprobe (1 V AC) in series from node drive, Iprobe into drive
 .control
-op
-let core_ua = (v(vo) - v(xdut.vbe2))/99.7k*1e6
-echo "core_branch_ua = $&core_ua"
-set core_branch = $&core_ua
+.include op_live.spice
+set live_here = $&live
+
 * Middlebrook's double injection: a voltage run, then a current run
 alter vprobe ac=1
 ac dec 20 1 100meg
@@ -22,8 +21,12 @@ let pm = 180 + phase_unity
 let sign = real(loop[0])/abs(real(loop[0]))
 echo "loop_sign = $&sign"
 echo "f_unity_hz = $&f_unity"
-if sign > 0 and $core_branch > 0.8
-  echo "pm_deg = $&pm"
+if $live_here
+  if sign > 0
+    echo "pm_deg = $&pm"
+  else
+    echo "pm_deg = failed"
+  end
 else
   echo "pm_deg = failed"
 end

@@ -1,16 +1,33 @@
-* startup: supply ramp from 0 V in {tramp}, trim pins rising with it
+* startup: supply ramp from 0 V in {tramp}, trim pins following it, against the DC operating point
 .include ../netlist/pepvgoref.spice
-.include trim_pins.spice
 .param tramp=1u
-.param r2code=64 r4code=32 r5code=16 pin_rise={tramp}
+.param r2code=64 r4code=32 r5code=16
+.csparam vdd={vdd}
+.csparam tramp={tramp}
+Vdd vdd 0 DC {vdd}
+.include dut.spice
 
-Vdd vdd 0 PWL(0 0 {tramp} {vdd})
-Xdut vdd 0 vref r2[6] r2[5] r2[4] r2[3] r2[2] r2[1] r2[0] r4[5] r4[4] r4[3] r4[2] r4[1] r4[0]
-+ r5[4] r5[3] r5[2] r5[1] r5[0] pepvgoref
-Cload vref 0 5p
+* With uic the nodesets would become the initial state, so the ramp starts from these instead.
+.ic v(vref)=0 v(xdut.vo)=0
 
-.tran 10n {tramp + 80u} uic
 .control
-run
-wrdata startup.txt v(vref) v(xdut.vo) v(xdut.xloops.nb) v(xdut.xloops.vbe2)
+set dut = xdut.xloops
+set vo = xdut.vo
+
+let ramp = vector(4)
+let ramp[0] = 0
+let ramp[1] = 0
+let ramp[2] = tramp
+let ramp[3] = vdd
+alter @vdd[pwl] = ramp
+let stop = tramp + 80e-6
+tran 10n $&stop uic
+wrdata startup.txt v(vref) v(xdut.vo) v(xdut.xloops.nb) v(vdd)
+
+* the final value: the operating point at the same codes, temperature and supply
+.include op_live.spice
+let tramp_s = tramp
+let vdd_v = vdd
+let vref_op_v = v(vref)
+print tramp_s vdd_v vref_op_v live core_branch_ua > startup_op.txt
 .endc

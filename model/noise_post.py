@@ -14,8 +14,12 @@ BLOCKS = ("xcore", "xota", "xsummer", "xboot", "xbias")
 def contributors(path):
     """Each device's total density. ngspice adds each generator of a device under the device's
     own name plus a suffix (.1overf, .id, _thermal, _ib), so a name that extends another is a part."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path} ({error.strerror})") from None
     every = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         match = LINE.match(line.strip())
         if match and match[1] != "spectrum":
             try:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""startup: settle times of VREF, VO and the bias line, counted from the supply passing 1.62 V."""
+"""startup: VREF's settling time from the supply passing 1.62 V, against the DC operating point."""
 
 import os
 import pathlib
@@ -7,32 +7,35 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from pepvgoref_model import read_wrdata, settle_time, supply_t0  # noqa: E402
+from pepvgoref_model import read_printed, read_wrdata, settle_time, startup_figures, supply_t0  # noqa: E402
 
-R2B_OHMS = 99.7e3
-DEAD_UA = 0.8
+
+def figures(folder):
+    """The bench's figures as (name, text) pairs, from startup_op.txt and startup.txt in folder."""
+    point = read_printed(folder / "startup_op.txt", ["tramp_s", "vdd_v", "vref_op_v", "live", "core_branch_ua"])
+    wave = read_wrdata(folder / "startup.txt", ["time", "vref", "vo", "nb", "vdd"])
+    t0 = supply_t0(point["tramp_s"], point["vdd_v"])
+    lines = [("vref_final_v", f"{point['vref_op_v']:.6f}")]
+    for name, label in (("nb", "bias_settle_us"), ("vo", "vo_settle_us")):
+        lines.append((label, f"{settle_time(wave['time'], wave[name], t0) * 1e6:.4f}"))
+
+    # a dead or latched operating point is no final value
+    if point["live"] != 1.0:
+        return lines + [("t_settle_us", "failed")]
+    start = startup_figures(wave["time"], wave["vref"], point["vref_op_v"], t0)
+    return lines + [("vref_end_error_pct", f"{start.end_error_pct:.4g}"),
+                    ("vref_overshoot_pct", f"{start.overshoot_pct:.4f}"),
+                    ("t_settle_us", f"{start.settle * 1e6:.4f}")]
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    tramp, vdd = float(os.environ["SIGNOFF_TRAMP"]), float(os.environ["SIGNOFF_VDD"])
-    wave = read_wrdata(folder / "startup.txt", ["time", "vref", "vo", "nb", "vbe2"])
-    t0 = supply_t0(tramp, vdd)
-    branch_ua = (wave["vo"][-1] - wave["vbe2"][-1]) / R2B_OHMS * 1e6
-    print(f"core_branch_ua = {branch_ua:.4g}")
-    print(f"vref_final_v = {wave['vref'][-1]:.6f}")
-    for name, label in (("nb", "bias_settle_us"), ("vo", "vo_settle_us")):
-        print(f"{label} = {settle_time(wave['time'], wave[name], t0) * 1e6:.4f}")
-    # a core left in its dead zone settles too, at the wrong level
-    if branch_ua < DEAD_UA:
-        print("t_settle_us = failed")
-    else:
-        print(f"t_settle_us = {settle_time(wave['time'], wave['vref'], t0) * 1e6:.4f}")
+    for name, text in figures(pathlib.Path(os.environ["SIGNOFF_DIR"])):
+        print(f"{name} = {text}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ValueError as error:
+    except (KeyError, ValueError) as error:
         print(f"Error: startup measurement: {error}")
         sys.exit(1)

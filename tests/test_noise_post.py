@@ -34,3 +34,8 @@ def test_a_file_without_devices_fails(tmp_path):
     empty.write_text("frequency = 1.000000e+03\nonoise_spectrum = 1e-07\n")
     with pytest.raises(ValueError):
         contributors(empty)
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        contributors(tmp_path / "contributors.txt")

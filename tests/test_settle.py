@@ -81,7 +81,6 @@ def test_garbled_input_raises(times, values, t0, keyword):
 def test_supply_t0():
     assert supply_t0(10e-6, 1.8) == pytest.approx(9e-6, rel=1e-12)
     assert supply_t0(10e-6, 1.62) == pytest.approx(10e-6, rel=1e-12)
-    assert supply_t0(10e-6, 1.5) == pytest.approx(10e-6, rel=1e-12)
     assert supply_t0(10e-6, 3.3, vmin=1.65) == pytest.approx(5e-6, rel=1e-12)
 
 
@@ -89,3 +88,8 @@ def test_supply_t0():
 def test_supply_t0_garbled_input_raises(tramp, vdd):
     with pytest.raises(ValueError):
         supply_t0(tramp, vdd)
+
+
+def test_a_supply_that_never_reaches_the_range_fails():
+    with pytest.raises(ValueError, match="never reaches"):
+        supply_t0(1e-6, 1.55)

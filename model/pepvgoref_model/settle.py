@@ -52,4 +52,6 @@ def supply_t0(tramp, vdd, vmin=1.62):
         raise ValueError("tramp is negative")
     if supply <= 0.0 or threshold <= 0.0:
         raise ValueError("vdd and vmin must be positive")
+    if supply < threshold:
+        raise ValueError(f"the supply ends at {supply:g} V and never reaches {threshold:g} V")
     return ramp * min(1.0, threshold / supply)
