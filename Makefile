@@ -1,9 +1,9 @@
 # pepvgoref: netlists, the main job and the tests
-CELLS := kuijk_core core_ota bootstrap summer bias
+CELLS := kuijk_core core_ota bootstrap summer bias atb_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pepvgoref.toml
 
-.PHONY: all netlists main test pytest signoff pending clean
+.PHONY: all netlists main test pytest signoff pending crossings startup-mismatch clean
 all: main
 
 netlists: $(NETLISTS)
@@ -14,8 +14,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-xschem/kuijk_core.sch: xschem/kuijk_core.py xschem/schematic.py
-	python3 xschem/kuijk_core.py
+# schematics typed out by a script of their own
+xschem/%.sch: xschem/%.py xschem/schematic.py
+	python3 $<
 
 main: netlists
 	signoff sim $(CONFIG) vref_temp --corner tt
@@ -27,6 +28,15 @@ pytest:
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# runs outside CI, recorded in doc/
+CROSSING_BENCHES := dcop psrr pm_core pm_boot startup
+
+crossings: netlists
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --out build/crossings
+
+startup-mismatch: netlists
+	signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch
 
 pending:
 	@echo "signoff/pending:"

@@ -1,8 +1,10 @@
-* dcop: VREF at mid-scale codes, its live test, and its move from 1.62 V down to this supply
+* dcop: VREF at mid-scale codes, its live test, its move from 1.62 V to this supply, and the
+* headroom of the core OTA's tail
 .include ../netlist/pepvgoref.spice
-.param r2code=64 r4code=32 r5code=16
+.param r2code=64 r4code=128 r5code=16 atb_code=0
 .csparam vdd={vdd}
 Vdd vdd 0 DC {vdd}
+.options klu
 .include dut.spice
 
 .control
@@ -12,14 +14,23 @@ set vo = xdut.vo
 set vref_here = $&v(vref)
 set live_here = $&live
 
+* The tail's drain less its vdsat is how far the input common-mode floor lies below VBE2.
+let tail_margin = (v(xdut.xloops.xota.tail) - @m.xdut.xloops.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "tail_margin_mv = $&tail_margin"
+
 * the same point at 1.62 V, the lowest specified supply
 alter vdd dc=1.62
-op
+.include op_live.spice
 let line_mv = abs($vref_here - v(vref))*1e3
-echo "vref_line_mv = $&line_mv"
 if $live_here
   echo "vref_v = $vref_here"
+  if live
+    echo "vref_line_mv = $&line_mv"
+  else
+    echo "vref_line_mv = failed"
+  end
 else
   echo "vref_v = failed"
+  echo "vref_line_mv = failed"
 end
 .endc

@@ -1,8 +1,9 @@
 * idd: average supply current once settled after a supply ramp, mid-scale codes
 .include ../netlist/pepvgoref.spice
-.param r2code=64 r4code=32 r5code=16
+.param r2code=64 r4code=128 r5code=16 atb_code=0
 .csparam vdd={vdd}
 Vdd vdd 0 DC {vdd}
+.options klu
 .include dut.spice
 
 .control

@@ -1,6 +1,6 @@
 * noise: output spot noise at VREF and its main contributors, 1 kHz
 .include ../netlist/pepvgoref.spice
-.param r2code=64 r4code=32 r5code=16
+.param r2code=64 r4code=128 r5code=16 atb_code=0
 Vdd vdd 0 DC {vdd} AC 1
 .include dut.spice
 

@@ -5,11 +5,13 @@ op
 
 * codes read back from the pins
 let code_r2 = 64*(v(r2_drive6) gt v(vdd)/2) + 32*(v(r2_drive5) gt v(vdd)/2) + 16*(v(r2_drive4) gt v(vdd)/2) + 8*(v(r2_drive3) gt v(vdd)/2) + 4*(v(r2_drive2) gt v(vdd)/2) + 2*(v(r2_drive1) gt v(vdd)/2) + (v(r2_drive0) gt v(vdd)/2)
-let code_r4 = 32*(v(r4_drive5) gt v(vdd)/2) + 16*(v(r4_drive4) gt v(vdd)/2) + 8*(v(r4_drive3) gt v(vdd)/2) + 4*(v(r4_drive2) gt v(vdd)/2) + 2*(v(r4_drive1) gt v(vdd)/2) + (v(r4_drive0) gt v(vdd)/2)
+let code_r4 = 128*(v(r4_drive7) gt v(vdd)/2) + 64*(v(r4_drive6) gt v(vdd)/2) + 32*(v(r4_drive5) gt v(vdd)/2) + 16*(v(r4_drive4) gt v(vdd)/2) + 8*(v(r4_drive3) gt v(vdd)/2) + 4*(v(r4_drive2) gt v(vdd)/2) + 2*(v(r4_drive1) gt v(vdd)/2) + (v(r4_drive0) gt v(vdd)/2)
 let code_r5 = 16*(v(r5_drive4) gt v(vdd)/2) + 8*(v(r5_drive3) gt v(vdd)/2) + 4*(v(r5_drive2) gt v(vdd)/2) + 2*(v(r5_drive1) gt v(vdd)/2) + (v(r5_drive0) gt v(vdd)/2)
 echo "r2_code = $&code_r2"
 echo "r4_code = $&code_r4"
 echo "r5_code = $&code_r5"
+let code_atb = 2*(v(atb_sel_drive1) gt v(vdd)/2) + (v(atb_sel_drive0) gt v(vdd)/2)
+echo "atb_sel_code = $&code_atb"
 
 * live test: the Q2 branch above a fifth of its nominal 4 uA (R2b is 14.5 units), VREF inside
 * 1.05 to 1.30 V and the core OTA's inputs within 5 mV of each other

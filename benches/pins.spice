@@ -1,5 +1,5 @@
-* Trim pins: static CMOS levels that follow VDD, through 1 kOhm. The deck sets r2code, r4code
-* and r5code. The levels hold no transient function, so that an operating point found by
+* Trim pins and atb_sel: static CMOS levels that follow VDD, through 1 kOhm. The deck sets
+* r2code, r4code, r5code and atb_code. The levels hold no transient function, so that an operating point found by
 * ngspice's transient fallback still sees the codes.
 .func bit(code, place) {floor(code/pow(2, place)) - 2*floor(code/pow(2, place + 1))}
 
@@ -18,6 +18,10 @@ Rr2_1 r2_drive1 r2[1] 1k
 Er2_0 r2_drive0 0 vdd 0 {bit(r2code, 0)}
 Rr2_0 r2_drive0 r2[0] 1k
 
+Er4_7 r4_drive7 0 vdd 0 {bit(r4code, 7)}
+Rr4_7 r4_drive7 r4[7] 1k
+Er4_6 r4_drive6 0 vdd 0 {bit(r4code, 6)}
+Rr4_6 r4_drive6 r4[6] 1k
 Er4_5 r4_drive5 0 vdd 0 {bit(r4code, 5)}
 Rr4_5 r4_drive5 r4[5] 1k
 Er4_4 r4_drive4 0 vdd 0 {bit(r4code, 4)}
@@ -41,3 +45,8 @@ Er5_1 r5_drive1 0 vdd 0 {bit(r5code, 1)}
 Rr5_1 r5_drive1 r5[1] 1k
 Er5_0 r5_drive0 0 vdd 0 {bit(r5code, 0)}
 Rr5_0 r5_drive0 r5[0] 1k
+
+Eatb_sel_1 atb_sel_drive1 0 vdd 0 {bit(atb_code, 1)}
+Ratb_sel_1 atb_sel_drive1 atb_sel[1] 1k
+Eatb_sel_0 atb_sel_drive0 0 vdd 0 {bit(atb_code, 0)}
+Ratb_sel_0 atb_sel_drive0 atb_sel[0] 1k

@@ -1,10 +1,11 @@
 * startup: supply ramp from 0 V in {tramp}, trim pins following it, against the DC operating point
 .include ../netlist/pepvgoref.spice
 .param tramp=1u
-.param r2code=64 r4code=32 r5code=16
+.param r2code=64 r4code=128 r5code=16 atb_code=0
 .csparam vdd={vdd}
 .csparam tramp={tramp}
 Vdd vdd 0 DC {vdd}
+.options klu
 .include dut.spice
 
 * With uic the nodesets would become the initial state, so the ramp starts from these instead.

@@ -25,6 +25,7 @@ DECK = """* trim at {corner}
 .param r2code=64 r4code=128 r5code=16 atb_code=0
 .param vdd={vdd}
 Vdd vdd 0 DC {vdd}
+.options klu
 .include "{root}/benches/dut.spice"
 .end
 """

@@ -10,7 +10,7 @@ BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 # A stand-in for the blocks: VO, VBE2 and the OTA's inputs as sources, R2b as 14.5 plain units of
 # 7 kOhm, whose value the live test must read from the unit resistor with 1 V across it.
 DECK = """* live test on a stand-in
-.param vdd=1.8 r2code={r2} r4code={r4} r5code={r5}
+.param vdd=1.8 r2code={r2} r4code={r4} r5code={r5} atb_code=2
 .include {benches}/pins.spice
 Vdd vdd 0 DC 1.8
 Vunit unit 0 DC 1

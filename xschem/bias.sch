@@ -192,12 +192,12 @@ C {lab_pin.sym} 2780 0 0 0 {name=l116 lab=NB}
 C {lab_pin.sym} 2820 30 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l118 lab=VSS}
 T {two NB units, outpull the chain} 2830 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=Mkick W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 120 0 0 {name=Mkick W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 90 0 0 {name=l119 lab=pgate}
 C {lab_pin.sym} 2780 120 0 0 {name=l120 lab=start}
 C {lab_pin.sym} 2820 150 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 2820 120 0 0 {name=l122 lab=VSS}
-T {pulls the PMOS gates down} 2830 110 0 0 0.2 0.2 {}
+T {long: NB does not overshoot} 2830 110 0 0 0.2 0.2 {}
 T {estimated wire loads, removed once the cell is drawn} 3200 -85 0 0 0.3 0.3 {}
 C {capa.sym} 3200 0 0 0 {name=CW0 m=1 value=100f}
 C {lab_pin.sym} 3200 -30 0 0 {name=l123 lab=NB}

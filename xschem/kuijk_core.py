@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out xschem/kuijk_core.sch: the Kuijk core, its r2 tap string and the 7-bit switch tree."""
+"""Types out xschem/kuijk_core.sch: the Kuijk core, its r2 tap string and the two-level switch trees."""
 
 import pathlib
 import sys
@@ -10,7 +10,6 @@ BITS = 7
 TAPS = 2 ** BITS
 UNIT = {"width": 1, "length": 20}
 STRING = {"width": 2, "length": 1}
-SWITCH_WIDTH = 2
 PORTS = ["VO", "INP", "INN", "VBE2", "VBE3", *(f"r2[{bit}]" for bit in reversed(range(BITS))), "VDD", "VSS"]
 
 sheet = Schematic()
@@ -53,42 +52,63 @@ for index in range(8):
 sheet.device("pnp_05v5", "Q2", ["VSS", "VSS", "VBE2"], 900, 1500, "model=pnp_05v5_W3p40L3p40 spiceprefix=X m=1", note="Q2 1 unit")
 sheet.device("pnp_05v5", "Q3", ["VSS", "VSS", "VBE3"], 1100, 1500, "model=pnp_05v5_W3p40L3p40 spiceprefix=X m=1", note="Q3 1 unit, fed I3")
 
-# code inverters, from kit transistors
+# decode, from kit transistors: the low four bits pick a tap in every group of 16, the high
+# three bits pick the group
+LOW_BITS = 4
+GROUP = 2 ** LOW_BITS
+GROUPS = TAPS // GROUP
 for bit in range(BITS):
-    x = 1200 + 200 * bit
-    sheet.mos("pfet_01v8", f"MIP{bit}", f"r2_bar{bit}", f"r2[{bit}]", "VDD", "VDD", x, 600, 1, 0.15,
-              note="inverter for the tree" if bit == 0 else "")
-    sheet.mos("nfet_01v8", f"MIN{bit}", f"r2_bar{bit}", f"r2[{bit}]", "VSS", "VSS", x, 700, 0.5, 0.15)
+    sheet.inverter(f"MI{bit}", f"r2_bar{bit}", f"r2[{bit}]", 1200 + 100 * bit, 600, note="minimum, static pin" if bit == 0 else "")
+
+
+def decode(name, bits, x, y, note):
+    for line in range(2 ** len(bits)):
+        inputs = [f"r2[{bit}]" if (line >> place) & 1 else f"r2_bar{bit}" for place, bit in enumerate(bits)]
+        left = x + 100 * (len(bits) + 1) * (line % 8)
+        top = y + 300 * (line // 8)
+        sheet.nand(f"M{name}{line}", f"{name}_bar{line}", inputs, left, top, note=note if line == 0 else "")
+        sheet.inverter(f"M{name}{line}i", f"{name}{line}", f"{name}_bar{line}", left + 100 * len(bits), top,
+                       note="minimum, static line" if line == 0 else "")
+
+
+decode("tap_select", range(LOW_BITS), 2200, 600, "minimum NAND, static line")
+decode("group_select", range(LOW_BITS, BITS), 2200, 1300, "minimum NAND, static line")
+
+# The switches are lvt transmission gates. In the cold at low supply the NMOS is subthreshold
+# with its source at VBE level and its body at VSS, and the PMOS carries the tap. The PMOS
+# junctions leak into the node and the NMOS junctions out of it, so hot the two partly cancel.
+LEAF_N = ("nfet_01v8_lvt", 0.42, 0.15)
+LEAF_P = ("pfet_01v8_lvt", 2, 0.35)
+GROUP_N = ("nfet_01v8_lvt", 1, 0.15)
+GROUP_P = ("pfet_01v8_lvt", 4, 0.35)
+
 
 # switch trees: tap c reaches INN for code c. INP sees a copy whose leaves are all VBE2,
-# so the same seven switches conduct and the same junctions leak on both sides.
+# so the same two gates conduct and the same junctions leak on both sides.
 def tree(leaves, top, prefix, x0, y0):
-    level, row = leaves, 0
-    for bit in range(BITS):
-        outputs = []
-        for pair in range(len(level) // 2):
-            output = top if len(level) == 2 else f"{prefix}{bit}_{pair}"
-            x, y = x0 + 100 * (row % 32), y0 + 100 * (row // 32)
-            sheet.mos("nfet_01v8", f"M{prefix}{bit}_{pair}a", level[2 * pair], f"r2_bar{bit}", output, "VSS", x, y,
-                      SWITCH_WIDTH, 0.15, note="W 2: R_on at -40 C against leakage at 125 C" if row == 0 else "")
-            sheet.mos("nfet_01v8", f"M{prefix}{bit}_{pair}b", level[2 * pair + 1], f"r2[{bit}]", output, "VSS", x + 50, y + 40,
-                      SWITCH_WIDTH, 0.15)
-            outputs.append(output)
-            row += 1
-        level = outputs
+    for group in range(GROUPS):
+        node = f"{prefix}_group{group}"
+        for line in range(GROUP):
+            x, y = x0 + 100 * line, y0 + 100 * group
+            sheet.transmission_gate(f"M{prefix}{group}_{line}", leaves[GROUP * group + line], node, f"tap_select{line}",
+                                    f"tap_select_bar{line}", x, y, LEAF_N, LEAF_P,
+                                    note="PMOS W 2: 20 kOhm cold, small leakage" if group == line == 0 else "")
+        sheet.transmission_gate(f"M{prefix}{group}", node, top, f"group_select{group}", f"group_select_bar{group}",
+                                x0 + 100 * GROUP, y0 + 100 * group, GROUP_N, GROUP_P,
+                                note="few, so W 4 for R_on" if group == 0 else "")
 
 
-tree(["r1_top", *(f"tap{index}" for index in range(1, TAPS - 1)), "r1_bottom"], "INN", "tree", 1200, 900)
-tree(["VBE2"] * TAPS, "INP", "match", 1200, 1900)
+tree(["r1_top", *(f"tap{index}" for index in range(1, TAPS - 1)), "r1_bottom"], "INN", "tree", 1200, 1900)
+tree(["VBE2"] * TAPS, "INP", "match", 1200, 2900)
 
 # feedforward from VO to INN: above the tree's pole the loop is closed by this divider
 # with the pair's gate capacitance, so the switch resistance at -40 C costs no phase
-sheet.device("cap_mim_m3_1", "CFF", ["VO", "INN"], 1200, 2400, "W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X",
+sheet.device("cap_mim_m3_1", "CFF", ["VO", "INN"], 1200, 3900, "W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X",
              note="0.13 pF, a fifth of the pair's gate")
 
 # estimated wire loads, removed once the core is drawn
 for index, (net, value) in enumerate([("VO", "40f"), ("INN", "20f"), ("INP", "20f"), ("VBE2", "20f"), ("VBE3", "20f")]):
-    sheet.wire_load(f"CW{index}", net, 1200 + 150 * index, 2200, value)
+    sheet.wire_load(f"CW{index}", net, 1200 + 150 * index, 3700, value)
 
 here = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent)
 sheet.write(here / "kuijk_core.sch")

@@ -60,6 +60,25 @@ class Schematic:
         nets = [low, high, body] if symbol == "res_high_po" else [low, high]
         self.device(symbol, name, nets, x, y, f"W={width} L={length} model={symbol} spiceprefix=X mult=1", note)
 
+    def inverter(self, name, output, input, x, y, widths=(1, 0.5), note=""):
+        """Static CMOS inverter of nfet_01v8 and pfet_01v8 at minimum length."""
+        self.mos("pfet_01v8", f"{name}p", output, input, "VDD", "VDD", x, y, widths[0], 0.15, note)
+        self.mos("nfet_01v8", f"{name}n", output, input, "VSS", "VSS", x, y + 100, widths[1], 0.15)
+
+    def nand(self, name, output, inputs, x, y, widths=(0.42, 0.5), note=""):
+        """Static CMOS NAND: PMOS in parallel, NMOS in series with the first input next to the output."""
+        stack = [output, *(f"{name}_stack{index}" for index in range(1, len(inputs))), "VSS"]
+        for index, input in enumerate(inputs):
+            self.mos("pfet_01v8", f"{name}p{index}", output, input, "VDD", "VDD", x + 100 * index, y, widths[0], 0.15,
+                     note if index == 0 else "")
+            self.mos("nfet_01v8", f"{name}n{index}", stack[index], input, stack[index + 1], "VSS", x + 100 * index, y + 100,
+                     widths[1], 0.15)
+
+    def transmission_gate(self, name, left, right, gate, gate_bar, x, y, nfet, pfet, note=""):
+        """NMOS and PMOS in parallel, bodies at the rails. nfet and pfet are (model, width, length)."""
+        self.mos(nfet[0], f"{name}n", left, gate, right, "VSS", x, y, nfet[1], nfet[2], note)
+        self.mos(pfet[0], f"{name}p", left, gate_bar, right, "VDD", x + 50, y + 40, pfet[1], pfet[2])
+
     def write(self, path):
         with open(path, "w") as file:
             file.write("\n".join(self.lines) + "\n")
