@@ -78,3 +78,138 @@ exists.
      - low
      - Tables corrected; R5 is 29 % res_generic_po by value; r5's top switch sits near 0.26 V.
      - The model's block simulations of resistor TC are pending with the model.
+
+Second review
+-------------
+
+The first circuit was then read and simulated at mid-scale codes by reviewers who ran the
+project's own benches at held-out corners, and the changed plan was worked by hand once more.
+Each case was reproduced here before it was mended, with the run named in the last column.
+Figures are from the schematic netlists. The issue cases I1 to I3 came from a further reading of
+the plan with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - ff, 1.62 V, 125 C, low passives: PSRR at DC 37.0 dB. The summer's mirror ran at 266 mV
+       overdrive, leaving its PMOS 35 to 37 mV above vdsat, and the I3 mirror's drains sat at VREF
+       and VBE3.
+     - high
+     - Summer mirror in weak inversion with a split diode side and cascodes on both sides, a
+       cascoded bias cell, and a cascoded I3 mirror whose drains sit alike. 50.0 dB there
+       (summer 2.3 mV/V, bootstrap 0.35 mV/V).
+     - Project row psrr_dc_fast_hot_low_supply (psrr at ff_1v98_125 with vdd 1.62); psrr at every
+       crossing in doc/crossings.md.
+   * - DR11
+     - ff, 125 C: the core OTA's tail in triode (drain 161 mV against vdsat 188 mV), so the input
+       floor lay above VBE2.
+     - high
+     - The tail runs at a tenth of the NB unit's current density from a local bias: drain
+       155 mV, vdsat 83 mV, 72 mV of margin at 1.62 V.
+     - Project row core_ota_tail_margin_hot: dcop prints tail_margin_mv at ff_1v98_125 at 1.62
+       and 1.98 V, at least 50 mV.
+   * - DR12
+     - ss, -40 C: VREF 21 % high at 1.56 V; the r2 trees' nfet_01v8 switches were subthreshold
+       (1.4 MOhm a path).
+     - high
+     - Two-level trees of lvt transmission gates, decoded in the cell, with the INP copy alike.
+       VREF moves 0.024 mV from 1.62 to 1.55 V there; TC after trim fell at every corner because
+       the gates leak less.
+     - Project row vref_line_cold_1v55 (dcop at ss_1v62_m40 with vdd 1.55, at most 1 mV, both
+       points live).
+   * - DR13
+     - tt: PSRR at 100 kHz 16.8 dB, the core OTA's Miller capacitor tying VDD across its output
+       PMOS.
+     - medium
+     - Current-buffer compensation through a cascode in the core OTA, and the bootstrap's
+       capacitor from the pass gate to VDD. 27.1 to 30.0 dB at the locked corners; a 1.62 to
+       1.98 V step in 1 us moves VREF 8.5 mV instead of 58 mV (tt, block run).
+     - psrr_100k_stretch, still missed and listed; pm_core and pm_boot at every corner.
+   * - DR14
+     - ss, 1.62 V, -40 C, 1 us ramp: the kick held VO near the rail and VREF overshot 40 %.
+     - medium
+     - The kick pulls gate2 through a stop transistor to a reference, so the output PMOS carries
+       about 10 uA while it acts; the bias start-up no longer overshoots NB.
+     - Project row startup_overshoot: startup prints vref_overshoot_pct at every corner, both
+       ramps and both temperature ends, at most 10 %.
+   * - DR15
+     - ff, 1.62 V, -40 C and ss_1v62_m40: failed stepping fell back to a transient operating
+       point that held PWL trim pins at code 0.
+     - high
+     - Trim pins are VCVS levels from VDD with no transient function, benches carry a nodeset on
+       VREF and VO, and one file (benches/op_live.spice) runs every operating point and prints
+       the codes read back from the pins.
+     - Every bench prints r2_code, r4_code, r5_code, atb_sel_code and live; tests/test_live.py.
+   * - DR16
+     - tt, core OTA inputs swapped: idd and startup still printed figures.
+     - high
+     - One live test in benches/op_live.spice: the Q2 branch above 0.8 uA from R2b's drop over
+       14.5 units of a unit resistor simulated at the bench's corner and temperature, VREF inside
+       1.05 to 1.30 V and INP - INN within 5 mV. The trim bench sends the same lines to its
+       session. idd and startup also require the transient to end within 0.1 % of the live
+       operating point.
+     - Faults swapped_core_inputs, swapped_core_inputs_idd and swapped_core_inputs_startup;
+       tests/test_live.py with dead, latched and offset stand-ins.
+   * - DR17
+     - The trim read VBE2 and VBE3 inside the core, aimed r4 at a reading its own change made
+       stale, and printed a TC after a search had ended at a rail.
+     - high
+     - atb_mux and the ATB and atb_sel[1:0] pins; model/pepvgoref_model/procedure.py runs the
+       five steps from VREF and ATB alone and raises on a rail or on r5 and r2 still moving in
+       the fourth pass.
+     - The trim bench at every corner and over 30 samples; project row vref_trimmed_mismatch;
+       tests/test_procedure.py with a stand-in chip.
+   * - DR18
+     - A start-up that ends on a plateau read as settled.
+     - medium
+     - The final value is the operating point at the same codes, temperature and supply, taken
+       in the same deck with a nodeset, and the record must end within 0.1 % of it.
+     - startup at every corner; tests/test_startup_post.py with a plateau case; the recorded
+       run over 30 samples at ss_1v62_m40 (doc/startup_mismatch.md).
+   * - DR19
+     - Edits to the trim and start-up scripts failed no test.
+     - medium
+     - The procedure, the trim bench's figures and the start-up figures sit behind functions
+       driven by a stand-in chip and synthetic records.
+     - tests/test_procedure.py, tests/test_trim_bench.py, tests/test_startup_post.py,
+       tests/test_live.py.
+   * - DR20
+     - A core offset of 2.4 sigma railed r4 at +-25 % of G.
+     - high
+     - r4 spans 0.49 to 1.53 of G at mid-scale in eight bits; the core OTA's offset sigma is
+       about 0.5 mV by Pelgrom.
+     - The mismatch trim run (a code at a rail fails the bench); tests/test_procedure.py with a
+       core error of +-24 mV.
+   * - DR21
+     - Half an r4 step at 1.5 % cost 2.4 ppm/C.
+     - low
+     - Graded eight-bit R3 ladder: the largest step is 0.636 % of G at mid-scale (0.77 % of the
+       local G in the lowest quarter of codes, where the absolute step is smaller).
+     - The trim bench prints r4's steps on both sides of its code.
+   * - I1
+     - The r5 step read VBE2 and VBE3, which no pin brought out; nulling VREF's move against r4
+       instead lands on a point set by the summer's offset.
+     - high
+     - As DR17: VBE2 and VBE3 through matched gates of atb_mux, read in turn under the same
+       meter.
+     - As DR17.
+   * - I2
+     - r4 trimmed onto a 27 C reading that its own change makes stale: 32 ppm/C with a 3 mV
+       summer offset.
+     - high
+     - VREF at 27 C is tabled against five r4 codes, and r4 is picked at 80 C for the curve that
+       the last r2 correction gives.
+     - tests/test_procedure.py with a 3 mV summer offset of each sign and a core error of each
+       sign.
+   * - I3
+     - The start-up bench took any flat VREF as final.
+     - medium
+     - As DR18.
+     - As DR18.

@@ -38,8 +38,8 @@ column(0, "local bias", [
 # The tail runs at a tenth of the NB unit's density, so its vdsat stays near 85 mV at ff, 125 C
 # and the input range reaches VBE2 = 0.54 V there with 70 mV to spare.
 column(400, "input pair, tail and cascodes", [
-    (NLVT, "Minp", "xp", "INP", "tail", "VSS", 40, 4, "area for offset, noise"),
-    (NLVT, "Minn", "xn", "INN", "tail", "VSS", 40, 4, "matches Minp"),
+    (NLVT, "Minp", "xp", "INP", "tail", "VSS", 80, 2, "area for offset, noise; short for a low VGS"),
+    (NLVT, "Minn", "xn", "INN", "tail", "VSS", 80, 2, "matches Minp"),
     (N, "Mtail", "tail", "ntail", "VSS", "VSS", 10, 2, "copy of Mnt, 1 uA"),
     (N, "Mtail1", "tail", "ntail", "VSS", "VSS", 10, 2, "part of the tail"),
     (N, "Mtail2", "tail", "ntail", "VSS", "VSS", 10, 2, "part of the tail"),
