@@ -5,7 +5,7 @@ of an optical-link transceiver. It is a Kuijk bandgap with VGO extraction: a thi
 on a current that VREF itself sets (I3 = VREF/R5), so VNL = VBE2 - VBE3 carries a pure T ln T term,
 and a summer adds it to the core's output with a gain G = eta - 1. VREF then sits at the VGO of the
 pnp_05v5, about 1.11 V, from a 1.62 to 1.98 V supply over -40 to 125 C, after a two-temperature
-trim (r5 and r2 at 27 C, r4 at 80 C).
+trim (r5 and r2 at 27 C, r4 at 80 C) that reads only VREF and the analog test pin ATB.
 
     VREF = VBE2 + (R2/R1)(VBE2 - VBE1) + G (VBE2 - VBE3)
 
@@ -18,26 +18,32 @@ there.
             VDD ──────┬───────────────┬──────────────────────┬───────────────────┐
       ┌────────┐ NB   │  ┌─────────┐  │ VO  ┌─────────┐ VREF  │  ┌─────────────┐  │
       │  bias  ├──────┼─>│core_ota ├──┼────>│ summer  ├───────┼─>│  bootstrap  │  │
-      │ β-mult │ SU   │  │ 2-stage │  │  ┌─>│ R3, R4  │ 5 pF  │  │ OTA, pass P │  │
+      │ β-mult │ SU   │  │ cascode │  │  ┌─>│ R3, R4  │ 5 pF  │  │ OTA, pass P │  │
       │ +start ├──────┘  │ + kick  │  │  │┌>│ r4 code │       │  │ R5, r5 code │  │
       └────────┘         └──▲───▲──┘  │  ││ └─────────┘       │  └──────┬──────┘  │
                          INP│   │INN  │  ││ VBE2  VBE3        │         │ I3 = VREF/R5
       ┌─────────────────────┴───┴─────┴──┴┴───────────────────┴─────────▼──────────┐
       │ kuijk_core: R2a, R2b, R1 with the r2 tap string and two switch trees,      │
       │ Q1 8x, Q2 1x, Q3 1x pnp_05v5_W3p40L3p40                                    │
-      └────────────────────────────────────────────────────────────────────────────┘
+      └───────────────────────────────┬──────┬──────┬──────────────────────────────┘
+                                  VBE2│  VBE3│    VO│      ┌─────────┐
+                                      └──────┴──────┴─────>│ atb_mux ├──> ATB
+                                                           └────▲────┘
+                                                          atb_sel[1:0]
 
 | Cell | Function |
 |---|---|
-| kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces; a 7-bit tree of nfet_01v8 switches takes the r2 tap to INN. INP reaches VBE2 through a copy of the tree, so both inputs see the same switches and the same leakage. A 0.13 pF capacitor from VO to INN closes the loop above the trees' pole. |
-| core_ota | Two-stage Miller OTA, nfet_01v8_lvt pair (W 40, L 4) on 4 uA, lvt PMOS output stage driving VO. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal. |
-| summer | Degenerated lvt pair with NMOS and PMOS cascodes; its output current flows into VREF through R4 from VO. r4[5:0] trims R3. |
-| bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device, with an M = 1 mirror for I3. r5[4:0] trims R5 at its foot. |
+| kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces. Two levels of lvt transmission gates take the r2 tap to INN: r2[3:0] picks a tap in each group of 16 and r2[6:4] picks the group, decoded by NAND gates in the cell. INP reaches VBE2 through a copy of the same gates, so both inputs see the same switches and the same leakage. A 0.13 pF capacitor from VO to INN closes the loop above the trees' pole. |
+| core_ota | Two-stage OTA, nfet_01v8_lvt pair (W 80, L 2) with lvt cascodes on a tail of 4 uA at a tenth of the NB unit's current density, lvt PMOS output stage driving VO. It is compensated through the cascode (current-buffer), so the output PMOS's gate follows VDD above the dominant pole. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal, and it pulls the output gate only down to a reference, which limits the kick's current to about 10 uA. |
+| summer | Degenerated lvt pair feeding a weak-inversion PMOS mirror with cascodes on both sides; its diode side is split in two halves so that the cascodes keep their headroom at fast, 125 C and 1.62 V. Its output current flows into VREF through R4 from VO. r4[7:0] trims R3 through a graded ladder. |
+| bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device, with a cascoded M = 1 mirror for I3 whose two drains sit alike. Its compensation capacitor runs from the pass gate to VDD. r5[4:0] trims R5 at its foot. |
 | bias | Weak-inversion beta multiplier on res_high_po with its start-up; NB is the gate line of the NMOS unit (W 2, L 4, 1 uA at tt, 27 C), SU the tail current of the kick's sense pair. |
+| atb_mux | Three matched transmission gates (nfet_01v8 W 2 L 1, pfet_01v8 W 5 L 0.15) from VBE2, VBE3 and VO to ATB, with their decode. Each node sees exactly one gate, selected or not, so VBE2 and VBE3 carry the same load. atb_sel = 0 opens every gate and holds ATB at VSS through a weak NMOS. No static current. |
 
-The leaf cells are xschem schematics in xschem/. kuijk_core.sch is typed out by
-xschem/kuijk_core.py, which also writes its symbol; the other schematics are edited as they are.
-The top level, netlist/pepvgoref.spice, is hand-written SPICE.
+The leaf cells are xschem schematics in xschem/. Five of them are typed out by a script of their
+own beside them (kuijk_core.py, core_ota.py, summer.py, bootstrap.py, atb_mux.py, all built on
+schematic.py), and bias.sch is edited as it is. The top level, netlist/pepvgoref.spice, is
+hand-written SPICE.
 
 ## Ports
 
@@ -46,9 +52,31 @@ The top level, netlist/pepvgoref.spice, is hand-written SPICE.
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | 0 V | |
 | VREF | output | about 1.11 V | reference; drives gates only, 5 pF allowed, source resistance about 160 kOhm |
+| ATB | output | 0 to VO | analog test pin for the trim; needs a meter of 1 GOhm or more |
 | r2[6:0] | input | static CMOS | R2/R1 tap, 64 at mid-scale, higher code raises VREF |
-| r4[5:0] | input | static CMOS | summer gain G, 32 at mid-scale, higher code raises G |
+| r4[7:0] | input | static CMOS | summer gain G, 128 at mid-scale, higher code raises G |
 | r5[4:0] | input | static CMOS | I3, 16 at mid-scale, higher code raises I3 |
+| atb_sel[1:0] | input | static CMOS | ATB source: 0 none (ATB at VSS), 1 VBE2, 2 VBE3, 3 VO |
+
+VREF is no reference while atb_sel changes: the meter's capacitance is dumped onto the selected
+node, and VREF recovers within about 10 us.
+
+## Trim
+
+The trim reads only VREF and ATB, so the same procedure runs on a tester, with two insertions and
+no return to 27 C. model/pepvgoref_model/procedure.py holds it, and the trim bench runs it on the
+transistors.
+
+1. At 27 C, r5 is set so that ATB reads the same with atb_sel = 1 (VBE2) and 2 (VBE3).
+2. Still at 27 C, r2 puts VREF on the VGO fitted for the process. Steps 1 and 2 repeat until
+   neither code moves, at most four passes.
+3. VREF at 27 C is recorded at five r4 codes.
+4. At 80 C, r4 is picked for the curve that the last r2 correction will give: the correction
+   d(c) = VGO - VREF27(c) adds d(c) T1/T0 at 80 C, so the code whose VREF80(c) + d(c) T1/T0 lies
+   nearest VGO wins.
+5. Still at 80 C, r2 moves by d(c) over the r2 step seen in step 2.
+
+A search that ends at a rail, or r5 and r2 still moving in the fourth pass, fails the part.
 
 ## Results
 
