@@ -49,6 +49,15 @@ chain("RBB", "VDD", "hbb", CASCODE_BIAS_UNITS, 1200, 0, note=f"{CASCODE_BIAS_UNI
 sheet.mos("pfet_01v8_lvt", "MBB", "vcb", "vcb", "hbb", "VDD", 2000, 0, 16, 2, note="MPC density at 1 uA")
 sheet.mos("nfet_01v8", "MNB", "vcb", "NB", "VSS", "VSS", 2000, 120, 2, 4, note="one NB unit")
 
+# The OTA slews CC with its 1 uA tail, so at -40 C VBE3 took 12 us to arrive, and the summer, up
+# by then, amplified the missing VBE3 into a 50 % kick on VREF. While a 1/16 copy of the pass
+# current stays under an eighth of an NB unit (I3 below about half its value), ss is low and MSB
+# adds four NB units to the pull on the pass gate.
+column(2000, "start-up slew aid")
+sheet.mos("pfet_01v8_lvt", "MPS", "ss", "PASS_GATE", "VDD", "VDD", 2000, 360, 6, 8, note="1/16 copy of MP")
+sheet.mos("nfet_01v8", "MNS", "ss", "NB", "VSS", "VSS", 2000, 480, 1, 16, note="1/8 NB unit: threshold")
+sheet.mos("pfet_01v8_lvt", "MSB", "sd", "ss", "PASS_GATE", "VDD", 2000, 600, 2, 0.5, note="on while ss is low")
+sheet.mos("nfet_01v8", "MSS", "sd", "NB", "VSS", "VSS", 2000, 720, 8, 4, note="four NB units")
 # Referred to VDD, the compensation holds the pass gate's VSG above the loop's pole, so supply
 # ripple reaches neither x nor I3 there.
 column(2400, "compensation from the pass gate to VDD")

@@ -168,8 +168,11 @@ sheet.text("n-cell for the tails\nThe tails copy this cell, not NB, because n of
 sheet.mos("nfet_01v8_lvt", "MA", "nc", "nc", "VSS", "VSS", 9600, 0, 20, 2, note="pair density at 1 uA")
 sheet.mos("nfet_01v8_lvt", "MB", "mb", "nc", "sb", "sb", 9600, 120, 160, 2, note="K = 8, own p-well")
 # MB's DIBL at VDS near 1 V made the cell current move 12 %/V with the supply, which reached
-# VREF through G and the cascode bias. The cascode holds its drain near 0.5 V.
-sheet.mos("nfet_01v8_lvt", "MBc", "pc", "vcn", "mb", "VSS", 9600, 1080, 40, 2, note="cascode, holds MB's VDS")
+# VREF through G and the cascode bias. The cascode holds its drain near MA's. Its gate comes from
+# MAc in the cell's own diode branch: from vcn, which needs the cell's current first, the cell
+# held a second, low state at ss and -40 C up to 1.26 V and then jumped, kicking VREF by 15 %.
+sheet.mos("nfet_01v8_lvt", "MAc", "ncc", "ncc", "nc", "VSS", 9600, 1200, 20, 2, note="MA's density, sets MBc's gate")
+sheet.mos("nfet_01v8_lvt", "MBc", "pc", "ncc", "mb", "VSS", 9600, 1080, 40, 2, note="cascode, holds MB's VDS")
 nodes = ["sb", "rc1", "rc2", "rc3", "rc4"]
 for index in range(4):
     sheet.resistor("res_high_po", f"RC{index}", nodes[index + 1], nodes[index], 9600, 240 + 80 * index, **UNIT,
@@ -179,11 +182,20 @@ for index in range(8):
     sheet.resistor("res_generic_po", f"RCG{index}", nodes[index + 1], nodes[index], 10000, 80 * index, 1, 110,
                    note="steeper TC cancels the drift of n" if index == 0 else "")
 sheet.mos("pfet_01v8_lvt", "MPA", "pc", "pc", "VDD", "VDD", 10000, 720, 6, 4, note="VSG low enough in the cold")
-sheet.mos("pfet_01v8_lvt", "MPB", "nc", "pc", "VDD", "VDD", 10000, 840, 6, 4, note="matched to MPA")
+sheet.mos("pfet_01v8_lvt", "MPB", "ncc", "pc", "VDD", "VDD", 10000, 840, 6, 4, note="matched to MPA")
 
 column(10400, "start-up trickle from NB, about 3 % of the cell current")
 sheet.mos("nfet_01v8", "MS0", "pc", "NB", "st", "VSS", 10400, 0, 0.6, 16, note="weak, sets only the start")
 sheet.mos("nfet_01v8", "MS1", "st", "NB", "VSS", "VSS", 10400, 120, 0.6, 16, note="weak, sets only the start")
+
+# The trickle alone took 23 us to bring the cell up at ss and -40 C, and the summer then kicked
+# VREF while it came on. MSK pulls one NB unit from pc until the cell's own copy in MSC outruns
+# MSN, which takes sw to VDD and opens MSW.
+column(10400, "start-up switch")
+sheet.mos("pfet_01v8_lvt", "MSW", "sk", "sw", "pc", "VDD", 10400, 360, 1, 1, note="lvt: pc sits 0.6 V below VDD")
+sheet.mos("nfet_01v8", "MSK", "sk", "NB", "VSS", "VSS", 10400, 480, 2, 4, note="one NB unit")
+sheet.mos("pfet_01v8_lvt", "MSC", "sw", "pc", "VDD", "VDD", 10400, 600, 12, 4, note="2x MPA: beats MSN when on")
+sheet.mos("nfet_01v8", "MSN", "sw", "NB", "VSS", "VSS", 10400, 720, 2, 4, note="one NB unit")
 
 column(10800, "NMOS cascode bias")
 sheet.mos("pfet_01v8_lvt", "MPN", "vcn", "pc", "VDD", "VDD", 10800, 0, 6, 4, note="1 uA copy of MPA")
@@ -197,8 +209,11 @@ for index in range(23):
     sheet.resistor("res_high_po", f"RB{index}", nodes[index + 1], nodes[index], 11200 + 300 * (index // 12),
                    80 * (index % 12), **UNIT, note="23 units: 0.28 V at 125 C" if index == 0 else "")
 sheet.mos("pfet_01v8_lvt", "MBP", "vcp", "vcp", "hb", "VDD", 11800, 0, 100, 2, note="half of M6 at half current")
-sheet.mos("nfet_01v8_lvt", "MBN", "mbn", "nc", "VSS", "VSS", 11800, 120, 20, 2, note="1 uA copy of the cell")
-sheet.mos("nfet_01v8_lvt", "MBNc", "vcp", "vcn", "mbn", "VSS", 11800, 240, 40, 2, note="cascode: I_b free of VDD")
+# vcp takes its current from NB, not from the cell: from the cell it came up with the tails and
+# lagged them, so the mirror's diode loop was open while the tails pulled g low, and M4 then
+# kicked VREF by 50 % at a 1 us ramp. NB is up about 5 us before the cell at -40 C.
+sheet.mos("nfet_01v8", "MBN", "mbn", "NB", "VSS", "VSS", 11800, 120, 2.4, 4, note="1.2 NB units, the cell's current")
+sheet.mos("nfet_01v8_lvt", "MBNc", "vcp", "NB", "mbn", "VSS", 11800, 240, 40, 2, note="self-cascode on NB: I_b free of VDD")
 
 column(12200, "estimated wire loads, removed once the cell is drawn")
 sheet.wire_load("CW0", "g", 12200, 0, "10f")

@@ -1,0 +1,30 @@
+# Start-up order of the summer and the bootstrap
+
+**Seen.** Three faults in turn, all in the startup bench (schematic):
+
+1. At ss_1v62_m40, -40 C and a 100 us ramp, the summer's n-cell stayed in a low state until
+   the supply reached about 1.26 V and then jumped; VREF overshot its final value by 15.9 %.
+2. With that mended, the cell came up from its 3 % trickle alone, which took about 23 us at
+   -40 C; the 1 us ramp at ss_1v62_m40 then settled in 29.4 us against the 30 us limit.
+3. With a start-up switch added to the cell, the cell came up in 5 to 7 us, and VREF overshot
+   by 50 % at tt, -40 C, 1 us ramp, and by 56 % at ff_1v98_125, -40 C.
+
+**Cause.** 1: MBc's gate came from vcn, which needs the cell's own current, so the cascode held
+the cell off until the supply alone turned it on. 3: two parts. The summer's PMOS cascode bias
+vcp took its current from the cell, so it came up with the tails and lagged them; while it
+lagged, the mirror's diode loop was open and the tails pulled the mirror gate low. Then, with
+vcp moved, the bootstrap's OTA still slewed the pass gate's 10 pF with its 1 uA tail: VBE3
+arrived about 12 us into start-up at -40 C, and the summer, already on, amplified VBE2 - VBE3
+(about 0.28 V at that time) into VREF.
+
+**Fix.** In the summer (xschem/summer.py): MAc in the cell's diode branch sets MBc's gate, so the
+cascode never waits for the cell; a start-up switch (MSW, MSK, MSC, MSN) pulls one NB unit from
+pc until the cell's own copy outruns it; vcp's bias (MBN, MBNc) runs from NB at the cell's
+current, so it is up as soon as NB is. In the bootstrap (xschem/bootstrap.py): a 1/16 copy of the
+pass current against an eighth of an NB unit holds ss low until I3 is about half its value, and
+MSB adds four NB units to the pull on the pass gate while it is. At the operating point ss sits
+near VDD and MSB's gate is above its source.
+
+With these, startup at tt reads 9.19 us at -40 C, 1 us ramp, with 2.3 % overshoot, and 0.0005 %
+overshoot at 125 C (startup at tt, schematic). The figures at every locked corner are in the
+README's results; the crossings are in doc/crossings.md.
