@@ -31,12 +31,16 @@ signoff: netlists
 
 # runs outside CI, recorded in doc/
 CROSSING_BENCHES := dcop psrr pm_core pm_boot startup
+# every bench at every corner of runs/crossings.toml, in place of each row's own corners
+CROSSING_CORNERS := $(shell python3 -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb")).get("corner", [])))' signoff/pepvgoref.limits.toml runs/crossings.toml)
 
 crossings: netlists
-	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --out build/crossings
+	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	python3 doc/records.py crossings build/crossings
 
 startup-mismatch: netlists
-	signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch
+	-signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch
+	python3 doc/records.py startup_mismatch build/startup_mismatch
 
 pending:
 	@echo "signoff/pending:"

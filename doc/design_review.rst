@@ -5,7 +5,8 @@ The plan of pepvgoref was reviewed before circuit work by reviewers who had only
 specification and the plan, and who worked concrete cases by hand. Each finding below is fixed
 in the circuit unless the table says otherwise, and each names the bench or run that covers it.
 A finding whose test needs the error and noise model stays on the pending list until that model
-exists.
+exists. Rows P1 and P2 are faults that the project's own start-up runs found after the second
+review.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +214,19 @@ the plan with no simulation.
      - medium
      - As DR18.
      - As DR18.
+   * - P1
+     - ss_1v62_m40, -40 C, 100 us ramp: the summer's n-cell held a low state up to about 1.26 V
+       and then jumped, and VREF overshot by 15.9 %.
+     - high
+     - The cell's cascode takes its gate from a diode in the cell's own branch, not from the
+       NMOS cascode bias, and a start-up switch pulls one NB unit from the cell until the cell's
+       own copy outruns it (doc/notes/start_up_order.md).
+     - startup at every corner, both ramps and both temperature ends; the crossings in
+       doc/crossings.md.
+   * - P2
+     - tt and ff_1v98_125, -40 C, 1 us ramp: VREF overshot by 50 to 56 %. The summer was on
+       before the bootstrap had slewed its pass gate, and amplified the missing VBE3.
+     - high
+     - The summer's PMOS cascode bias runs from NB; the bootstrap adds four NB units to the pull
+       on its pass gate while a copy of the pass current shows I3 below about half its value.
+     - Project row startup_overshoot at every corner; the crossings in doc/crossings.md.

@@ -7,14 +7,19 @@ from pathlib import Path
 _LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
-def read_printed(path, names):
-    """The named values of a print file as floats. Every name must be there once, as a finite number."""
+def read_text(path):
+    """A result file's text; a missing or unreadable file is a ValueError."""
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError as error:
         raise ValueError(f"{path} does not exist") from error
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"cannot read {path} ({error})") from error
+
+
+def read_printed(path, names):
+    """The named values of a print file as floats. Every name must be there once, as a finite number."""
+    text = read_text(path)
 
     found = {}
     for number, line in enumerate(text.splitlines(), start=1):

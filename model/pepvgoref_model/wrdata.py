@@ -1,9 +1,10 @@
 """Reader for ngspice wrdata files."""
 
 import re
-from pathlib import Path
 
 import numpy as np
+
+from .printed import read_text
 
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NON_FINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
@@ -73,12 +74,7 @@ def read_wrdata(path, columns):
     accepted. Complex vectors are only supported with a header.
     """
     names = _names(columns)
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError as error:
-        raise ValueError(f"{path} does not exist") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path} ({error})") from error
+    text = read_text(path)
 
     rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not rows:

@@ -8,3 +8,12 @@ mid code (behavioural core with an ideal amplifier at tt, 27 C, and the trim ben
 steps). The core OTA's offset (sigma about 0.5 mV at its input, 6 mV at VREF) and the summer's
 (sigma 3.9 mV at VREF) leave the range about four sigma wide. Whether that covers the
 mismatch run at every sample is read from the trim bench's r2_pinned over the 30 samples.
+
+**Since.** With the transmission-gate trees of the later core, VREF at tt, 27 C, 1.8 V is
+1.07981 V at r2 = 0, 1.11236 V at 64 and 1.14774 V at 127, so the range is -32.6 to +35.4 mV
+around mid code (signoff sim of dcop at tt with r2code 0, 64 and 127, schematic). With the core
+OTA's offset through its noise gain (sigma about 5.8 mV at VREF) and the summer's (3.9 mV) the
+sigma at VREF is about 7 mV. Four sigma is 28 mV, which leaves 4.6 mV below mid code and 7.4 mV
+above it for the process spread of the untrimmed VREF. The untrimmed VREF at tt sits about 2 mV
+above the fitted VGO, which r2 takes from the lower side, so the range is tight there; the trim
+bench's r2 codes over the 30 mismatch samples show how much of it is used.
