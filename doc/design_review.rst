@@ -58,8 +58,9 @@ review.
      - The kick in core_ota is released by the drop across R2b, which is the Q2 branch current,
        once it passes about a fifth of nominal. Benches refuse a figure when the branch current
        is under 0.8 uA.
-     - startup at every corner, both temperature ends and both ramps. The recorded run at -40 C
-       over mismatch samples with offsets of both signs has not been made yet: pending.
+     - startup at every corner, both temperature ends and both ramps, and the recorded run at
+       ss_1v62_m40, -40 C over 30 mismatch samples with offsets of both signs
+       (doc/startup_mismatch.md): every sample live, at most 8.42 us, overshoot at most 9.74 %.
    * - DR7
      - A crossing measure at 1.62 V misses at ss, and a first entry into the band reads short
        after an overshoot.

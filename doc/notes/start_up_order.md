@@ -25,6 +25,13 @@ pass current against an eighth of an NB unit holds ss low until I3 is about half
 MSB adds four NB units to the pull on the pass gate while it is. At the operating point ss sits
 near VDD and MSB's gate is above its source.
 
-With these, startup at tt reads 9.19 us at -40 C, 1 us ramp, with 2.3 % overshoot, and 0.0005 %
-overshoot at 125 C (startup at tt, schematic). The figures at every locked corner are in the
-README's results; the crossings are in doc/crossings.md.
+With these, and MSW as an lvt device (pc sits about 0.6 V below VDD, where a regular-threshold
+switch hardly conducted at ss and -40 C), startup at ss_1v62_m40, -40 C, 1 us ramp reads 7.99 us
+with 3.65 % overshoot, and at most 8.38 us and 3.65 % at every corner of the crossings
+(doc/crossings.md, schematic).
+
+**Margin left.** Over 30 mismatch samples at ss_1v62_m40, -40 C (doc/startup_mismatch.md) the
+overshoot reaches 9.74 % in sample 20, against the 10 % of the start-up rows. In that sample the
+core's VO sits near the rail for about 0.7 us when the kick lets go, and VREF follows it through
+R4 while the summer is still off; the summer is not the cause there. The kick's stop
+(doc/notes/core_ota_kick_limit.md) is the part to tighten.
