@@ -22,7 +22,12 @@ let ramp[2] = tramp
 let ramp[3] = vdd
 alter @vdd[pwl] = ramp
 let stop = tramp + 80e-6
-tran 10n $&stop uic
+* print step 10 ns, or a 4000th of the ramp where that is longer
+let step = tramp/4000
+if step < 10e-9
+  let step = 10e-9
+end
+tran $&step $&stop uic
 wrdata startup.txt v(vref) v(xdut.vo) v(xdut.xloops.nb) v(vdd)
 
 * the final value: the operating point at the same codes, temperature and supply

@@ -25,10 +25,28 @@ DECK = """* trim at {corner}
 .param r2code=64 r4code=128 r5code=16 atb_code=0
 .param vdd={vdd}
 Vdd vdd 0 DC {vdd}
-.options klu
+.options klu reltol=1e-5
 .include "{root}/benches/dut.spice"
-.end
+{nodeset}.end
 """
+
+# The trim's 80 or so operating points each fell back to gmin stepping from the benches' two
+# nodesets (about 3 s each). Near the live point at 27 and 80 C these let Newton start close;
+# where they do not, ngspice still steps as before, and the live test judges every point.
+# Values: tt, 27 C, 1.8 V, mid-scale codes; nodes that hang from VDD are held to it. With
+# points reached by both paths, reltol 1e-5 keeps them alike: at the default 1e-3 the box TC at
+# tt moved by 0.12 ppm/C between the two, at 1e-5 by under 0.001.
+NODESET = {
+    "xdut.xloops.inp": "0.716", "xdut.xloops.inn": "0.716", "xdut.xloops.vbe2": "0.716",
+    "xdut.xloops.vbe3": "0.716", "xdut.xloops.nb": "0.673", "xdut.xloops.xbias.ngate": "0.550",
+    "xdut.xloops.xboot.x": "1.112", "xdut.xloops.xota.tail": "0.281", "xdut.xloops.xsummer.nc": "0.415",
+    "xdut.xloops.xsummer.ncc": "0.903", "xdut.xloops.xsummer.vcn": "1.007",
+    "xdut.pass": "{vdd-0.576}", "xdut.xloops.su": "{vdd-0.210}", "xdut.xloops.xbias.pgate": "{vdd-0.681}",
+    "xdut.xloops.xboot.da": "{vdd-0.574}", "xdut.xloops.xboot.ss": "{vdd-0.042}",
+    "xdut.xloops.xboot.vcb": "{vdd-0.719}", "xdut.xloops.xota.gate2": "{vdd-0.595}",
+    "xdut.xloops.xsummer.g": "{vdd-0.450}", "xdut.xloops.xsummer.gd": "{vdd-0.560}",
+    "xdut.xloops.xsummer.pc": "{vdd-0.639}", "xdut.xloops.xsummer.vcp": "{vdd-0.640}",
+}
 
 FIT_DECK = """* VGO fit at {corner}: one pnp_05v5_W3p40L3p40 at a constant 4 uA
 .include "{header}"
@@ -139,7 +157,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     deck = folder / "trim.cir"
     deck.write_text(DECK.format(corner=corner, header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd))
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
+                                nodeset="".join(f".nodeset v({node})={value}\n" for node, value in NODESET.items())))
     fit_deck = folder / "fit.cir"
     fit_deck.write_text(FIT_DECK.format(corner=corner, header=os.environ["SIGNOFF_HEADER"]))
 
