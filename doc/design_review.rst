@@ -105,8 +105,9 @@ the plan with no simulation.
        and VBE3.
      - high
      - Summer mirror in weak inversion with a split diode side and cascodes on both sides, a
-       cascoded bias cell, and a cascoded I3 mirror whose drains sit alike. 50.0 dB there
-       (summer 2.3 mV/V, bootstrap 0.35 mV/V).
+       cascoded bias cell, and a cascoded I3 mirror whose drains sit alike. 49.5 dB there in
+       the CI run of 2026-12-25, after the start-up changes (50.0 dB before them, with the
+       summer at 2.3 mV/V and the bootstrap at 0.35 mV/V).
      - Project row psrr_dc_fast_hot_low_supply (psrr at ff_1v98_125 with vdd 1.62); psrr at every
        crossing in doc/crossings.md.
    * - DR11
@@ -131,8 +132,9 @@ the plan with no simulation.
        PMOS.
      - medium
      - Current-buffer compensation through a cascode in the core OTA, and the bootstrap's
-       capacitor from the pass gate to VDD. 27.1 to 30.0 dB at the locked corners; a 1.62 to
-       1.98 V step in 1 us moves VREF 8.5 mV instead of 58 mV (tt, block run).
+       capacitor from the pass gate to VDD. 27.7 to 30.3 dB at the locked corners (CI run of
+       2026-12-25); a 1.62 to 1.98 V step in 1 us moves VREF 8.5 mV instead of 58 mV (tt, block
+       run).
      - psrr_100k_stretch, still missed and listed; pm_core and pm_boot at every corner.
    * - DR14
      - ss, 1.62 V, -40 C, 1 us ramp: the kick held VO near the rail and VREF overshot 40 %.

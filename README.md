@@ -81,31 +81,42 @@ A search that ends at a rail, or r5 and r2 still moving in the fourth pass, fail
 ## Results
 
 These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
-clone on 2026-12-25 (spec/table.md of that run, 13 minutes on 8 cores). They are simulated on
-the schematic netlists that xschem writes into build/xschem. No cell is drawn yet, so none is from
-an extracted layout. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C)
-and ff (1.98 V, 125 C, low R and C) unless it names its corner. The mismatch row trims 30 fixed-seed
-samples at tt, each by the same procedure.
+clone on 2026-12-25 (spec/table.md of that run; .ci/run took 30 minutes on 8 cores, 18 of them
+in the spec step). They are simulated on the schematic netlists that xschem writes into
+build/xschem. No cell is drawn yet, so none is from an extracted layout. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+high R and C) and ff (1.98 V, 125 C, low R and C) unless it names its corner. The mismatch rows
+trim 30 fixed-seed samples at tt, each by the same procedure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 7.2929 | ppm/C | ss_1v62_m40 | 6.9846 | 7.2929 | met on the schematic |
-| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 20.918 | ppm/C | tt sample 24 | 4.2339 | 20.918 | met on the schematic |
-| PSRR at DC, 5 pF on VREF | at least 45 | 51.888 | dB | ff_1v98_125 | 51.888 | 65.827 | met on the schematic |
-| phase margin of the Kuijk core loop | at least 50 | 67.752 | deg | ff_1v98_125 | 67.752 | 76.717 | met on the schematic |
-| phase margin of the bootstrap loop | at least 50 | 69.416 | deg | ff_1v98_125 | 69.416 | 98.191 | met on the schematic |
-| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 17.395 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 17.395 | met on the schematic |
-| supply current, 27 C, 1.8 V, typical | at most 80 | 38.546 | uA | tt | 38.546 | 38.546 | met on the schematic |
-| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3469 | uV/rtHz | tt | 1.3469 | 1.3469 | met on the schematic |
-| stretch: TC after trim at typical | at most 8 | 6.9846 | ppm/C | tt | 6.9846 | 6.9846 | met on the schematic (stretch) |
-| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 12.895 | dB | ss_1v62_m40 | 12.895 | 17.915 | missed on the schematic (stretch) |
-| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1119 | V | tt | 1.1119 | 1.1119 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.23303 | mV | ss_1v62_m40 | 0.10547 | 0.23303 | met on the schematic |
+| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 14.723 | ppm/C | ff_1v98_125 | 2.106 | 14.723 | met on the schematic |
+| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 9.4101 | ppm/C | tt sample 4 | 1.4272 | 9.4101 | met on the schematic |
+| PSRR at DC, 5 pF on VREF | at least 45 | 54.17 | dB | ff_1v98_125 | 54.17 | 74.063 | met on the schematic |
+| phase margin of the Kuijk core loop | at least 50 | 66.363 | deg | ff_1v98_125 | 66.363 | 80.938 | met on the schematic |
+| phase margin of the bootstrap loop | at least 50 | 64.927 | deg | ff_1v98_125 | 64.927 | 65.815 | met on the schematic |
+| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 7.9911 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 7.9911 | met on the schematic |
+| supply current, 27 C, 1.8 V, typical | at most 80 | 41.597 | uA | tt | 41.597 | 41.597 | met on the schematic |
+| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3432 | uV/rtHz | tt | 1.3432 | 1.3432 | met on the schematic |
+| stretch: TC after trim at typical | at most 8 | 3.5592 | ppm/C | tt | 3.5592 | 3.5592 | met on the schematic (stretch) |
+| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 27.681 | dB | ss_1v62_m40 | 27.681 | 30.25 | missed on the schematic (stretch) |
+| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1124 | V | tt | 1.1124 | 1.1124 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.25561 | mV | ss_1v62_m40 | 0.075441 | 0.25561 | met on the schematic |
 | model's trimmed VREF(T) against the transistors run with the model's codes, worst of seven temperatures | at most 0.5 |  | mV |  |  |  | not measured |
+| PSRR at DC, fast, 125 C, 1.62 V, low passives, 5 pF on VREF | at least 45 | 49.497 | dB | ff_1v98_125 vdd=1.62 | 49.497 | 49.497 | met on the schematic |
+| core OTA tail's drain above its vdsat, fast, 125 C, both supply ends: the input floor below VBE2 | at least 50 | 113.24 | mV | ff_1v98_125 vdd=1.98 | 113.24 | 114.59 | met on the schematic |
+| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.027807 | mV | ss_1v62_m40 vdd=1.55 | 0.027807 | 0.027807 | met on the schematic |
+| VREF's peak above its DC value during start-up, 1 us and 100 us ramps, both temperature ends | at most 10 | 3.6547 | % | ss_1v62_m40 temp=-40 tramp=1e-06 | 0.0001 | 3.6547 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 | 0.50195 | mV | tt sample 7 | 0.0021467 | 0.50195 | met on the schematic |
 
 The model row has no bench yet; it and the other open items are listed in signoff/pending. The
-untrimmed VREF at mid-scale codes is 1.112 V at tt against a fitted VGO of 1.110 V. The r2 steps
-around the chosen codes are 0.52 to 0.56 mV.
+untrimmed VREF at mid-scale codes is 1.112 V at tt against a fitted VGO of 1.110 V. Over the 30
+samples the trim picked r5 from 13 to 18, r2 from 34 to 93 and r4 from 64 to 134, so no search
+came near a rail. After trim, VREF at ff rises by 2.7 mV from 80 to 125 C, which sets that
+corner's 14.7 ppm/C (see doc/notes/tree_leakage.md).
+
+The crossings of the supply, temperature and passives ranges (`make crossings`) are recorded in
+doc/crossings.md, and start-up over 30 mismatch samples in the cold (`make startup-mismatch`) in
+doc/startup_mismatch.md; both are schematic runs outside CI.
 
 ![VREF after trim](doc/plots/vref_trimmed.png)
 

@@ -17,3 +17,5 @@ sigma at VREF is about 7 mV. Four sigma is 28 mV, which leaves 4.6 mV below mid 
 above it for the process spread of the untrimmed VREF. The untrimmed VREF at tt sits about 2 mV
 above the fitted VGO, which r2 takes from the lower side, so the range is tight there; the trim
 bench's r2 codes over the 30 mismatch samples show how much of it is used.
+In the CI run of 2026-12-25 the trim picked r2 from 34 to 93 over the 30 samples at tt, so 34 codes
+(about 18 mV) were left on each side.

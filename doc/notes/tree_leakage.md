@@ -16,3 +16,10 @@ ss, 1.62 V, -40 C, where they pass 0.83 V: R_on is 3.1 MOhm (W 0.5) and 0.66 MOh
 0.21 MOhm at W 2 (one switch in ngspice at ss, -40 C). The core then took 45 us to settle after start-up and the trim search met false
 operating points, so W 2 was kept: 7.0 to 7.3 ppm/C at the three corners in the CI run of 2026-12-25. The
 leakage remains the largest TC term after trim; see the pending list.
+
+**Since.** The trees are now two levels of lvt transmission gates (design review DR12), and the
+TC after trim in the CI run of 2026-12-25 is 3.56 ppm/C at tt, 2.11 at ss_1v62_m40 and 14.72 at
+ff_1v98_125 (trim bench, schematic). At ff VREF still rises by 2.7 mV from 80 to 125 C, and at
+tt by 0.6 mV, in the exponential way of junction leakage. Which junctions carry it now (the
+trees, atb_mux's gates or the summer's ladder switches) has not been split out by a run; the
+row is met, with 5.3 ppm/C left at ff.
