@@ -114,8 +114,10 @@ the plan with no simulation.
      - ff, 125 C: the core OTA's tail in triode (drain 161 mV against vdsat 188 mV), so the input
        floor lay above VBE2.
      - high
-     - The tail runs at a tenth of the NB unit's current density from a local bias: drain
-       155 mV, vdsat 83 mV, 72 mV of margin at 1.62 V.
+     - The tail runs at a tenth of the NB unit's current density from a local bias, and the pair
+       is W 80, L 2 (doc/notes/core_ota_pair_crossings.md): 113 to 115 mV of margin at
+       ff_1v98_125 at both supply ends in the CI run of 2026-12-25, and at least 74 mV at the
+       crossings (doc/crossings.md), schematic.
      - Project row core_ota_tail_margin_hot: dcop prints tail_margin_mv at ff_1v98_125 at 1.62
        and 1.98 V, at least 50 mV.
    * - DR12
@@ -123,8 +125,8 @@ the plan with no simulation.
        (1.4 MOhm a path).
      - high
      - Two-level trees of lvt transmission gates, decoded in the cell, with the INP copy alike.
-       VREF moves 0.024 mV from 1.62 to 1.55 V there; TC after trim fell at every corner because
-       the gates leak less.
+       VREF moves 0.028 mV from 1.62 to 1.55 V there in the CI run of 2026-12-25 (schematic);
+       TC after trim fell at every corner because the gates leak less.
      - Project row vref_line_cold_1v55 (dcop at ss_1v62_m40 with vdd 1.55, at most 1 mV, both
        points live).
    * - DR13
@@ -219,7 +221,8 @@ the plan with no simulation.
      - As DR18.
    * - P1
      - ss_1v62_m40, -40 C, 100 us ramp: the summer's n-cell held a low state up to about 1.26 V
-       and then jumped, and VREF overshot by 15.9 %.
+       and then jumped, and VREF overshot by 15.9 % (startup,
+       schematic).
      - high
      - The cell's cascode takes its gate from a diode in the cell's own branch, not from the
        NMOS cascode bias, and a start-up switch pulls one NB unit from the cell until the cell's
@@ -227,8 +230,9 @@ the plan with no simulation.
      - startup at every corner, both ramps and both temperature ends; the crossings in
        doc/crossings.md.
    * - P2
-     - tt and ff_1v98_125, -40 C, 1 us ramp: VREF overshot by 50 to 56 %. The summer was on
-       before the bootstrap had slewed its pass gate, and amplified the missing VBE3.
+     - tt and ff_1v98_125, -40 C, 1 us ramp: VREF overshot by 50 to 56 % (startup, schematic).
+       The summer was on before the bootstrap had slewed its pass gate, and amplified the
+       missing VBE3.
      - high
      - The summer's PMOS cascode bias runs from NB; the bootstrap adds four NB units to the pull
        on its pass gate while a copy of the pass current shows I3 below about half its value.

@@ -30,6 +30,11 @@ switch hardly conducted at ss and -40 C), startup at ss_1v62_m40, -40 C, 1 us ra
 with 3.65 % overshoot, and at most 8.38 us and 3.65 % at every corner of the crossings
 (doc/crossings.md, schematic).
 
+**Seen on the way.** The first slew aid was one lvt NMOS from the pass gate to x, gated by
+VREF. Its own drain current flowed into x and R5, so x rose without I3 and the aid let go with
+VBE3 still low: 16 % overshoot at tt, 125 C, 1 us ramp with W 1 and 11.5 % with W 4 (startup at
+tt, schematic). The aid now senses a copy of the pass current, which it does not feed.
+
 **Margin left.** Over 30 mismatch samples at ss_1v62_m40, -40 C (doc/startup_mismatch.md) the
 overshoot reaches 9.74 % in sample 20, against the 10 % of the start-up rows. In that sample the
 core's VO sits near the rail for about 0.7 us when the kick lets go, and VREF follows it through
