@@ -2,8 +2,11 @@
 CELLS := kuijk_core core_ota bootstrap summer bias atb_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pepvgoref.toml
+CORE_CONFIG := signoff/kuijk_core.toml
+LAYOUT := build/layout/kuijk_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists main test pytest signoff pending crossings startup-mismatch clean
+.PHONY: all netlists layout layout-png main test pytest signoff pending crossings startup-mismatch clean
 all: main
 
 netlists: $(NETLISTS)
@@ -18,7 +21,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 xschem/%.sch: xschem/%.py xschem/schematic.py
 	python3 $<
 
-main: netlists
+# the drawn core: Magic runs the script in an empty folder, so no stale cell is loaded
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/kuijk_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/kuijk_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^kuijk_core: written' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) doc/plots/layout_png.py $(LAYOUT) doc/plots/kuijk_core_layout.png
+
+main: netlists layout
 	signoff sim $(CONFIG) vref_temp --corner tt
 	@awk 'BEGIN { print "temp/C   VREF/V    VO/V      VNL/mV" } { printf "%6.0f   %.5f   %.5f   %7.3f\n", $$1, $$2, $$4, $$6 }' \
 		build/signoff/pepvgoref.sim.vref_temp/spec/vref_temp/tt/vref_temp.txt
@@ -26,7 +40,8 @@ main: netlists
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # runs outside CI, recorded in doc/
@@ -34,11 +49,11 @@ CROSSING_BENCHES := dcop psrr pm_core pm_boot startup
 # every bench at every corner of runs/crossings.toml, in place of each row's own corners
 CROSSING_CORNERS := $(shell python3 -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb")).get("corner", [])))' signoff/pepvgoref.limits.toml runs/crossings.toml)
 
-crossings: netlists
+crossings: netlists layout
 	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	python3 doc/records.py crossings build/crossings
 
-startup-mismatch: netlists
+startup-mismatch: netlists layout
 	-signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch
 	python3 doc/records.py startup_mismatch build/startup_mismatch
 

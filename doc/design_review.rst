@@ -87,8 +87,8 @@ Second review
 The first circuit was then read and simulated at mid-scale codes by reviewers who ran the
 project's own benches at held-out corners, and the changed plan was worked by hand once more.
 Each case was reproduced here before it was mended, with the run named in the last column.
-Figures are from the schematic netlists. The issue cases I1 to I3 came from a further reading of
-the plan with no simulation.
+Figures are from the schematic netlists. Cases I1 to I3 came from a further reading of the plan with
+no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,59 @@ the plan with no simulation.
      - The summer's PMOS cascode bias runs from NB; the bootstrap adds four NB units to the pull
        on its pass gate while a copy of the pass current shows I3 below about half its value.
      - Project row startup_overshoot at every corner; the crossings in doc/crossings.md.
+
+The drawn core
+--------------
+
+kuijk_core was then drawn by layout/kuijk_core.tcl and put back into the whole circuit. The
+rows below are what the plan asked of the drawing, with the check that holds each. Figures are
+from the extracted core (capacitance only) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Every row ran on the core's schematic with estimated wire loads on VO, INN, INP, VBE2
+       and VBE3; nothing about the core's matching or its real parasitics was simulated.
+     - high
+     - The core is drawn: a 5 x 6 grid of pnp_05v5_W3p40L3p40 with Q2 and Q3 side by side at
+       the centre, Q1's eight units in the rows above and below and a ring of dummies; the 37
+       R1, R2a, R2b units in one row, mirrored about the middle unit, with an end dummy each
+       side; the tap string above its tree rows, one tap per leaf column; the decoder below;
+       the 8 x 8 um feedforward MIM. The wire loads are gone from the schematic, and every row
+       of signoff/pepvgoref.toml runs on the extraction.
+     - signoff/kuijk_core.toml: drc (KLayout deck and Magic's full rules), lvs (957 devices,
+       14 ports), pex (2436 fF of wiring), core_area 20959 um2.
+   * - L2
+     - The tap string is not interdigitated with R1, R2a and R2b as the plan draws it.
+     - low
+     - Listed, not changed. Each of its 127 taps must reach its own leaf, so the string is laid
+       in rows right above the tree rows, and its units (W 2, L 1) are of another size than
+       the R1 and R2 unit. It only sets the step across the R1s section; a constant ratio
+       error there is absorbed by r2 at 27 C, and both are res_high_po, so their TCs track.
+     - r2_step_at_vo in signoff/kuijk_core.toml: every step positive, the largest 0.515 mV
+       against 0.56 at all three corners, 27 C.
+   * - L3
+     - LVS merges series resistors and does not compare resistor bodies, so a unit drawn in the
+       wrong chain, or a tap string that skips a unit, could pass.
+     - medium
+     - For the string: the core's own bench finds VO where INP equals INN at codes across
+       every group boundary, at both ends and at mid-scale, and fails unless every code is live
+       and reads back and every step is positive. For R1, R2a and R2b it is not closed: a unit
+       in the wrong chain moves VO at mid-scale, which core_r2 prints (vo_mid_v) and no row
+       judges; it stays on signoff/pending as resistor_chain_check.
+     - r2_step_at_vo (core_r2 bench) and tests/test_core_r2.py, whose stand-in core has known
+       steps, a falling step and a dead branch.
+   * - L4
+     - A Q1 unit left off its emitter strap is a slip that no simulation of the schematic can
+       see.
+     - medium
+     - Planted as tests/faults/q1_unit_open.patch.
+     - The fault q1_unit_open in signoff/kuijk_core.toml, caught by lvs.
+

@@ -106,10 +106,6 @@ tree(["VBE2"] * TAPS, "INP", "match", 1200, 2900)
 sheet.device("cap_mim_m3_1", "CFF", ["VO", "INN"], 1200, 3900, "W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X",
              note="0.13 pF, a fifth of the pair's gate")
 
-# estimated wire loads, removed once the core is drawn
-for index, (net, value) in enumerate([("VO", "40f"), ("INN", "20f"), ("INP", "20f"), ("VBE2", "20f"), ("VBE3", "20f")]):
-    sheet.wire_load(f"CW{index}", net, 1200 + 150 * index, 3700, value)
-
 here = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent)
 sheet.write(here / "kuijk_core.sch")
 symbol(PORTS, [port for port in PORTS if port.startswith("r2[")], here / "kuijk_core.sym")

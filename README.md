@@ -78,6 +78,34 @@ transistors.
 
 A search that ends at a rail, or r5 and r2 still moving in the fourth pass, fails the part.
 
+## Layout
+
+kuijk_core is drawn by layout/kuijk_core.tcl, a Magic script that places and wires the whole
+cell; `make layout` runs it in an empty build/layout and keeps the GDS there (not committed). The
+other five cells are not drawn and are simulated from their schematics.
+
+| Part | Drawn as | Size (um) |
+|---|---|---|
+| bipolar array | 5 x 6 grid of pnp_05v5_W3p40L3p40 at the kit's 6.44 um pitch: Q1 Q1 Q1 Q1 above and below D Q2 Q3 D, in a ring of dummies; bases tied to the collector rings | 38.9 x 32.5 |
+| resistor array | 39 strips of res_high_po W 1, L 20 in one guard ring, mirrored about the middle R2a unit, end dummies, series links on metal2 tracks above and below | 58.9 x 34.7 |
+| tap string and trees | 8 rows: string row (16 units W 2, L 1 sharing heads, 3 um pitch), tree leaves, an n-well with both trees' PMOS, match leaves; group gates at the right | 79.0 x 111.6 |
+| decoder | 7 input inverters, 16 NAND4 and 8 NAND3 with their inverters in two mirrored rows, outputs on a 1 um metal2 bus into the trees | 58.6 x 12.8 |
+| feedforward capacitor | cap_mim_m3_1, 8 x 8 um, VO on the top plate | 9.9 x 8.4 |
+
+The parts are joined by metal4 risers onto metal3 trunks in a channel between the trees and the
+analog row, and the script checks the routed shapes of different nets for spacing before it
+writes the GDS. signoff/kuijk_core.toml signs the core off on its own: DRC in the kit's KLayout
+deck and Magic's full rules, LVS against build/xschem/kuijk_core.spice (957 devices, 14 ports),
+extraction with capacitance only (2436 fF of wiring), its area (20959 um2, 119.9 x 174.8 um) and
+the r2 step at VO on the extracted core (core_r2 bench, largest 0.515 mV at 27 C over the three
+corners). signoff/pepvgoref.toml's layout key makes every row of the whole reference simulate
+this extraction in place of the core's schematic.
+
+![kuijk_core layout](doc/plots/kuijk_core_layout.png)
+
+The picture is drawn from the GDS by doc/plots/layout_png.py (`make layout-png`, which needs
+$PYTHON_EXE with the klayout module).
+
 ## Results
 
 These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
@@ -126,7 +154,7 @@ The plot is drawn by doc/plots/vref_trimmed.py from the trim bench's logs of tha
 
 Two commands do all the set-up, from a clone with the tools below installed:
 
-    make          # netlists the cells and prints VREF from -40 to 125 C at mid-scale codes (tt)
+    make          # netlists the cells, draws the core and prints VREF from -40 to 125 C at mid-scale codes (tt)
     make test     # netlists, runs the Python tests and signoff run on each configuration in signoff/
 
 `.ci/run` installs the Python packages and any missing system package, then runs `make test` and
@@ -142,9 +170,10 @@ the run folders it leaves in build/.
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off: `signoff run signoff/pepvgoref.toml`. Only SIGNOFF PASS, its last line, is signed off. |
+| signoff | the project's sign-off: `signoff run signoff/kuijk_core.toml` and `signoff run signoff/pepvgoref.toml`. Only SIGNOFF PASS, the last line of each, is signed off. |
 | ngspice 45 with libngspice | every bench; the trim bench drives one ngspice session through libngspice |
 | xschem | netlists the leaf cells |
+| Magic 8.3 and Netgen | draw the core (`make layout`); signoff runs them for DRC, LVS and extraction |
 | Python 3 with numpy and pytest | the trim bench, the measurement code in model/ and its tests |
 | SKY130 under $PDK_ROOT | devices and corners |
 
@@ -154,9 +183,10 @@ the run folders it leaves in build/.
 |---|---|
 | xschem/ | leaf cells, their symbols, xschemrc and the scripts that type out five of them |
 | netlist/ | the top level |
+| layout/ | the Magic script that draws kuijk_core |
 | benches/ | ngspice decks, one for each row's bench |
 | model/ | the trim bench and the measurement code (VGO fit, box TC, trim picks, settling time) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the whole reference and the drawn core), the locked limits and the pending list |
 | runs/ | configurations for the longer runs outside CI: the crossings and start-up over mismatch |
 | tests/ | pytest tests, tests/cases/ (inputs written here) and tests/faults/ (planted bugs) |
 | doc/ | design review table, design notes (doc/notes/), the records of the longer runs and the plots |
