@@ -265,7 +265,7 @@ from the extracted core (capacitance only) unless a row says otherwise.
        the 8 x 8 um feedforward MIM. The wire loads are gone from the schematic, and every row
        of signoff/pepvgoref.toml runs on the extraction.
      - signoff/kuijk_core.toml: drc (KLayout deck and Magic's full rules), lvs (957 devices,
-       14 ports), pex (2436 fF of wiring), core_area 20959 um2.
+       14 ports), pex (2436 fF of wiring), core_area 20955 um2.
    * - L2
      - The tap string is not interdigitated with R1, R2a and R2b as the plan draws it.
      - low

@@ -17,7 +17,7 @@ RECORDS = {
     "crossings": {
         "run": "build/crossings",
         "title": "Crossings",
-        "source": "`make crossings` (signoff sim of runs/crossings.toml, schematic netlists)",
+        "source": "`make crossings` (signoff sim of runs/crossings.toml; kuijk_core extracted from its layout, the other cells from their schematics)",
         "figures": {
             "dcop": ["vref_v", "vref_line_mv", "tail_margin_mv"],
             "psrr": ["psrr_dc_db", "psrr_100k_db"],
@@ -30,7 +30,7 @@ RECORDS = {
         "run": "build/startup_mismatch",
         "title": "Start-up over mismatch",
         "source": "`make startup-mismatch` (signoff sim of runs/startup_mismatch.toml at ss_1v62_m40, "
-                  "30 fixed-seed samples, schematic netlists)",
+                  "30 fixed-seed samples; kuijk_core extracted from its layout, the other cells from their schematics)",
         "figures": {"startup": ["vref_final_v", "t_settle_us", "vref_overshoot_pct"]},
     },
 }
