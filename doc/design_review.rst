@@ -60,7 +60,8 @@ review.
        is under 0.8 uA.
      - startup at every corner, both temperature ends and both ramps, and the recorded run at
        ss_1v62_m40, -40 C over 30 mismatch samples with offsets of both signs
-       (doc/startup_mismatch.md): every sample live, at most 8.42 us, overshoot at most 9.74 %.
+       (doc/startup_mismatch.md, extracted core): every sample live, at most 8.51 us, overshoot
+       at most 8.34 % (9.74 % in the earlier run on the schematic).
    * - DR7
      - A crossing measure at 1.62 V misses at ss, and a first entry into the band reads short
        after an overshoot.
@@ -134,10 +135,11 @@ no simulation.
        PMOS.
      - medium
      - Current-buffer compensation through a cascode in the core OTA, and the bootstrap's
-       capacitor from the pass gate to VDD. 27.7 to 30.3 dB at the locked corners (CI run of
-       2026-12-25); a 1.62 to 1.98 V step in 1 us moves VREF 8.5 mV instead of 58 mV (tt, block
-       run).
-     - psrr_100k_stretch, still missed and listed; pm_core and pm_boot at every corner.
+       capacitor from the pass gate to VDD. 27.7 to 30.3 dB at the locked corners on the
+       schematic; on the extracted core 32.3 to 36.7 dB there (CI run of 2026-12-25 on the drawn
+       core) and at least 31.8 dB at the crossings (doc/crossings.md). A 1.62 to 1.98 V step in
+       1 us moves VREF 8.5 mV instead of 58 mV (tt, block run).
+     - psrr_100k_stretch, met on the extracted core; pm_core and pm_boot at every corner.
    * - DR14
      - ss, 1.62 V, -40 C, 1 us ramp: the kick held VO near the rail and VREF overshot 40 %.
      - medium
@@ -292,4 +294,12 @@ from the extracted core (capacitance only) unless a row says otherwise.
      - medium
      - Planted as tests/faults/q1_unit_open.patch.
      - The fault q1_unit_open in signoff/kuijk_core.toml, caught by lvs.
+   * - L5
+     - The mismatch samples drawn on the extracted core: tt sample 22 needs VREF about 30 mV
+       below its mid-code value, and r2 ends at code 0 (trim bench, CI run of 2026-12-25 on the
+       drawn core).
+     - high
+     - Not fixed. The r2 codes of the other 29 samples spread by about 20 codes (10 mV), so the
+       range is about three sigma wide on the low side instead of four (doc/notes/r2_range.md).
+     - tc_trimmed_mismatch and vref_trimmed_mismatch, on signoff/pending.
 

@@ -109,42 +109,49 @@ $PYTHON_EXE with the klayout module).
 ## Results
 
 These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
-clone on 2026-12-25 (spec/table.md of that run; .ci/run took 30 minutes on 8 cores, 18 of them
-in the spec step). They are simulated on the schematic netlists that xschem writes into
-build/xschem. No cell is drawn yet, so none is from an extracted layout. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C,
-high R and C) and ff (1.98 V, 125 C, low R and C) unless it names its corner. The mismatch rows
-trim 30 fixed-seed samples at tt, each by the same procedure.
+clone of the drawn core's first commit on 2026-12-25 (spec/table.md of that run; .ci/run took 51
+minutes on 8 cores, 26 of them in the spec step and 24 in the planted faults). In every row
+kuijk_core is simulated from its extracted layout (capacitance only) and the other five cells
+from the schematic netlists that xschem writes into build/xschem; signoff's status column says
+"on the schematic" because those five are not drawn. Each row holds at tt (1.8 V, 27 C), ss
+(1.62 V, -40 C, high R and C) and ff (1.98 V, 125 C, low R and C) unless it names its corner. The
+mismatch rows trim 30 fixed-seed samples at tt, each by the same procedure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 14.723 | ppm/C | ff_1v98_125 | 2.106 | 14.723 | met on the schematic |
-| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 9.4101 | ppm/C | tt sample 4 | 1.4272 | 9.4101 | met on the schematic |
+| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 |  | ppm/C |  |  |  | not measured |
 | PSRR at DC, 5 pF on VREF | at least 45 | 54.17 | dB | ff_1v98_125 | 54.17 | 74.063 | met on the schematic |
-| phase margin of the Kuijk core loop | at least 50 | 66.363 | deg | ff_1v98_125 | 66.363 | 80.938 | met on the schematic |
-| phase margin of the bootstrap loop | at least 50 | 64.927 | deg | ff_1v98_125 | 64.927 | 65.815 | met on the schematic |
-| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 7.9911 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 7.9911 | met on the schematic |
+| phase margin of the Kuijk core loop | at least 50 | 62.367 | deg | ff_1v98_125 | 62.367 | 78.108 | met on the schematic |
+| phase margin of the bootstrap loop | at least 50 | 64.926 | deg | ff_1v98_125 | 64.926 | 65.815 | met on the schematic |
+| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 7.993 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 7.993 | met on the schematic |
 | supply current, 27 C, 1.8 V, typical | at most 80 | 41.597 | uA | tt | 41.597 | 41.597 | met on the schematic |
-| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3432 | uV/rtHz | tt | 1.3432 | 1.3432 | met on the schematic |
+| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3428 | uV/rtHz | tt | 1.3428 | 1.3428 | met on the schematic |
 | stretch: TC after trim at typical | at most 8 | 3.5592 | ppm/C | tt | 3.5592 | 3.5592 | met on the schematic (stretch) |
-| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 27.681 | dB | ss_1v62_m40 | 27.681 | 30.25 | missed on the schematic (stretch) |
+| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 32.34 | dB | ss_1v62_m40 | 32.34 | 36.743 | met on the schematic (stretch) |
 | VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1124 | V | tt | 1.1124 | 1.1124 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.25561 | mV | ss_1v62_m40 | 0.075441 | 0.25561 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.25561 | mV | ss_1v62_m40 | 0.07544 | 0.25561 | met on the schematic |
 | model's trimmed VREF(T) against the transistors run with the model's codes, worst of seven temperatures | at most 0.5 |  | mV |  |  |  | not measured |
 | PSRR at DC, fast, 125 C, 1.62 V, low passives, 5 pF on VREF | at least 45 | 49.497 | dB | ff_1v98_125 vdd=1.62 | 49.497 | 49.497 | met on the schematic |
 | core OTA tail's drain above its vdsat, fast, 125 C, both supply ends: the input floor below VBE2 | at least 50 | 113.24 | mV | ff_1v98_125 vdd=1.98 | 113.24 | 114.59 | met on the schematic |
-| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.027807 | mV | ss_1v62_m40 vdd=1.55 | 0.027807 | 0.027807 | met on the schematic |
-| VREF's peak above its DC value during start-up, 1 us and 100 us ramps, both temperature ends | at most 10 | 3.6547 | % | ss_1v62_m40 temp=-40 tramp=1e-06 | 0.0001 | 3.6547 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 | 0.50195 | mV | tt sample 7 | 0.0021467 | 0.50195 | met on the schematic |
+| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.027806 | mV | ss_1v62_m40 vdd=1.55 | 0.027806 | 0.027806 | met on the schematic |
+| VREF's peak above its DC value during start-up, 1 us and 100 us ramps, both temperature ends | at most 10 | 3.8557 | % | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 3.8557 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 |  | mV |  |  |  | not measured |
 
-The model row has no bench yet; it and the other open items are listed in signoff/pending. The
-untrimmed VREF at mid-scale codes is 1.112 V at tt against a fitted VGO of 1.110 V. Over the 30
-samples the trim picked r5 from 13 to 18, r2 from 34 to 93 and r4 from 64 to 134, so no search
-came near a rail. After trim, VREF at ff rises by 2.7 mV from 80 to 125 C, which sets that
-corner's 14.7 ppm/C (see doc/notes/tree_leakage.md).
+Two mismatch rows have no figure because the trim of tt sample 22 ends at the r2 rail (code 0):
+that sample needs VREF about 30 mV below its mid-code value, and the r2 range reaches 32.6 mV
+there only before the second r5 pass moves it. Over the other 29 samples the trim picked r2 from
+19 to 111, r5 from 11 to 18 and r4 from 75 to 159, with TC at most 11.08 ppm/C (sample 23) and
+VREF at most 0.449 mV from VGO (sample 26). Both rows are on signoff/pending with the reason
+(doc/notes/r2_range.md). The model row has no bench yet. The untrimmed VREF at mid-scale codes is
+1.112 V at tt against a fitted VGO of 1.110 V. After trim, VREF at ff rises by 2.7 mV from 80 to
+125 C, which sets that corner's 14.7 ppm/C (see doc/notes/tree_leakage.md). The PSRR at 100 kHz
+stretch is met on the extracted core (32.3 dB at ss_1v62_m40), where it was missed on the
+schematic (27.7 dB). signoff run signoff/kuijk_core.toml in the same CI run ended SIGNOFF PASS.
 
 The crossings of the supply, temperature and passives ranges (`make crossings`) are recorded in
 doc/crossings.md, and start-up over 30 mismatch samples in the cold (`make startup-mismatch`) in
-doc/startup_mismatch.md; both are schematic runs outside CI.
+doc/startup_mismatch.md; both were run again on the extracted core, outside CI.
 
 ![VREF after trim](doc/plots/vref_trimmed.png)
 

@@ -19,3 +19,14 @@ above the fitted VGO, which r2 takes from the lower side, so the range is tight 
 bench's r2 codes over the 30 mismatch samples show how much of it is used.
 In the CI run of 2026-12-25 the trim picked r2 from 34 to 93 over the 30 samples at tt, so 34 codes
 (about 18 mV) were left on each side.
+
+**On the extracted core.** Once the core ran from its extraction, the 30 mismatch samples were
+new draws, because the devices of the core are numbered anew. In the CI run on the drawn core
+(2026-12-25) the trim of tt sample 22 ended at r2 = 0: at mid code VREF sat 29.7 mV above the
+fitted VGO, and after the second r5 pass (17 to 13) VREF at r2 = 0 was still 0.5 mV above it. The
+other 29 samples used r2 from 19 to 111, with a mean of 59 and a standard deviation of 20 codes,
+about 10 mV at VREF against the 7 mV estimated above. The range is therefore about three sigma on
+the low side instead of four. Either the error must shrink (the core OTA's offset through its
+noise gain of 11.5 is the largest part) or r2 must span more at the same step, which takes an
+eighth bit. Neither is done yet; tc_trimmed_mismatch and vref_trimmed_mismatch are on
+signoff/pending until one is.
