@@ -110,7 +110,9 @@ $PYTHON_EXE with the klayout module).
 
 These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
 clone of the drawn core's first commit on 2026-12-25 (spec/table.md of that run; .ci/run took 51
-minutes on 8 cores, 26 of them in the spec step and 24 in the planted faults). In every row
+minutes on 8 cores, 26 of them in the spec step and 24 in the planted faults). A second clean-clone
+run, of the commit that lists the two mismatch rows as pending, printed the same table in 47
+minutes and ended SIGNOFF OPEN. In every row
 kuijk_core is simulated from its extracted layout (capacitance only) and the other five cells
 from the schematic netlists that xschem writes into build/xschem; signoff's status column says
 "on the schematic" because those five are not drawn. Each row holds at tt (1.8 V, 27 C), ss
@@ -139,8 +141,8 @@ mismatch rows trim 30 fixed-seed samples at tt, each by the same procedure.
 | after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 |  | mV |  |  |  | not measured |
 
 Two mismatch rows have no figure because the trim of tt sample 22 ends at the r2 rail (code 0):
-that sample needs VREF about 30 mV below its mid-code value, and the r2 range reaches 32.6 mV
-there only before the second r5 pass moves it. Over the other 29 samples the trim picked r2 from
+that sample's VREF sits 29.7 mV above VGO at mid code, and once the second r5 pass has moved r5
+from 17 to 13, VREF at r2 = 0 is still 0.5 mV above VGO. Over the other 29 samples the trim picked r2 from
 19 to 111, r5 from 11 to 18 and r4 from 75 to 159, with TC at most 11.08 ppm/C (sample 23) and
 VREF at most 0.449 mV from VGO (sample 26). Both rows are on signoff/pending with the reason
 (doc/notes/r2_range.md). The model row has no bench yet. The untrimmed VREF at mid-scale codes is
@@ -165,12 +167,15 @@ Two commands do all the set-up, from a clone with the tools below installed:
     make test     # netlists, runs the Python tests and signoff run on each configuration in signoff/
 
 `.ci/run` installs the Python packages and any missing system package, then runs `make test` and
-prints signoff/pending. Longer sweeps are not part of the test target:
+prints signoff/pending. Other targets, of which the last two are longer sweeps outside the test
+target:
 
+    make layout             # draws the core into build/layout (make and make test do this too)
+    make layout-png         # redraws doc/plots/kuijk_core_layout.png from that GDS
     make crossings          # dcop, psrr, pm_core, pm_boot and startup at runs/crossings.toml's corners
     make startup-mismatch   # startup over 30 mismatch samples at ss_1v62_m40, -40 C
 
-Each writes its record, doc/crossings.md or doc/startup_mismatch.md, through doc/records.py from
+Each sweep writes its record, doc/crossings.md or doc/startup_mismatch.md, through doc/records.py from
 the run folders it leaves in build/.
 
 ## Tools
