@@ -34,7 +34,8 @@ Vr2_0 r2_0 0 DC 0
 set num_threads=1
 
 * Code pairs across every group boundary, where the group gates hand over, and at both ends
-* and mid-scale. Within a group the steps are string units of one size.
+* and mid-scale. Within a group the taps are equal string units, and the step grows smoothly
+* from code 0 to code 127, so the ends and the boundaries bound it.
 set pairs = ( 0 15 31 47 63 64 79 95 111 126 )
 set live_count = 0
 set codes_off = 0

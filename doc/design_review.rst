@@ -267,7 +267,8 @@ from the extracted core (capacitance only) unless a row says otherwise.
        the 8 x 8 um feedforward MIM. The wire loads are gone from the schematic, and every row
        of signoff/pepvgoref.toml runs on the extraction.
      - signoff/kuijk_core.toml: drc (KLayout deck and Magic's full rules), lvs (957 devices,
-       14 ports), pex (2436 fF of wiring), core_area 20955 um2.
+       14 ports), pex (2436 fF of wiring), core_area 20955 um2 (CI run of 2026-12-25 on the
+       drawn core, extracted layout).
    * - L2
      - The tap string is not interdigitated with R1, R2a and R2b as the plan draws it.
      - low
@@ -276,7 +277,7 @@ from the extracted core (capacitance only) unless a row says otherwise.
        the R1 and R2 unit. It only sets the step across the R1s section; a constant ratio
        error there is absorbed by r2 at 27 C, and both are res_high_po, so their TCs track.
      - r2_step_at_vo in signoff/kuijk_core.toml: every step positive, the largest 0.515 mV
-       against 0.56 at all three corners, 27 C.
+       against 0.56 at all three corners, 27 C (same CI run, extracted layout).
    * - L3
      - LVS merges series resistors and does not compare resistor bodies, so a unit drawn in the
        wrong chain, or a tap string that skips a unit, could pass.

@@ -94,7 +94,8 @@ other five cells are not drawn and are simulated from their schematics.
 
 The parts are joined by metal4 risers onto metal3 trunks in a channel between the trees and the
 analog row, and the script checks the routed shapes of different nets for spacing before it
-writes the GDS. signoff/kuijk_core.toml signs the core off on its own: DRC in the kit's KLayout
+writes the GDS. signoff/kuijk_core.toml signs the core off on its own (figures from its run in the CI run of
+2026-12-25 on the drawn core, extracted layout): DRC in the kit's KLayout
 deck and Magic's full rules, LVS against build/xschem/kuijk_core.spice (957 devices, 14 ports),
 extraction with capacitance only (2436 fF of wiring), its area (20955 um2, 119.9 x 174.8 um) and
 the r2 step at VO on the extracted core (core_r2 bench, largest 0.515 mV at 27 C over the three
