@@ -32,6 +32,9 @@ Vr2_0 r2_0 0 DC 0
 
 .control
 set num_threads=1
+* nets for branch_current.spice
+set vo = vo
+set vbe2 = vbe2
 
 * Code pairs across every group boundary, where the group gates hand over, and at both ends
 * and mid-scale. Within a group the taps are equal string units, and the step grows smoothly
@@ -79,17 +82,16 @@ foreach lower $pairs
       end
     end
 
-    let unit_ohms = -1/i(vunit)
-    let branch_ua = (v(vo) - v(vbe2))/(14.5*unit_ohms)*1e6
+    .include branch_current.spice
     let inputs_uv = (v(inp) - v(inn))*1e6
-    let live = (branch_ua gt 0.8) and (v(vo) gt 1.0) and (v(vo) lt 1.3) and (abs(inputs_uv) lt 1)
+    let live = (core_branch_ua gt 0.8) and (v(vo) gt 1.0) and (v(vo) lt 1.3) and (abs(inputs_uv) lt 1)
     let half = v(vdd)/2
     let code_read = (v(r2_0) gt half) + 2*(v(r2_1) gt half) + 4*(v(r2_2) gt half) + 8*(v(r2_3) gt half) + 16*(v(r2_4) gt half) + 32*(v(r2_5) gt half) + 64*(v(r2_6) gt half)
     let wrong = $codes_off + (code_read ne $code)
     set codes_off = $&wrong
     let count = $live_count + live
     set live_count = $&count
-    echo "code $code: vo $&v(vo) V, inputs $&inputs_uv uV, branch $&branch_ua uA, live $&live"
+    echo "code $code: vo $&v(vo) V, inputs $&inputs_uv uV, branch $&core_branch_ua uA, live $&live"
     let fine_mv = (v(vo) - 1)*1e3
     if $side eq 0
       set vo_low = $&fine_mv

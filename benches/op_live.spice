@@ -15,8 +15,8 @@ echo "atb_sel_code = $&code_atb"
 
 * live test: the Q2 branch above a fifth of its nominal 4 uA (R2b is 14.5 units), VREF inside
 * 1.05 to 1.30 V and the core OTA's inputs within 5 mV of each other
-let unit_ohms = -1/i(vunit)
-let core_branch_ua = (v({$vo}) - v({$dut}.vbe2))/(14.5*unit_ohms)*1e6
+set vbe2 = {$dut}.vbe2
+.include branch_current.spice
 let live_vref_v = v(vref)
 let inputs_mv = (v({$dut}.inp) - v({$dut}.inn))*1e3
 let live = (core_branch_ua gt 0.8) and (live_vref_v gt 1.05) and (live_vref_v lt 1.3) and (abs(inputs_mv) lt 5)

@@ -116,9 +116,9 @@ no simulation.
        floor lay above VBE2.
      - high
      - The tail runs at a tenth of the NB unit's current density from a local bias, and the pair
-       is W 80, L 2 (doc/notes/core_ota_pair_crossings.md): 113 to 115 mV of margin at
-       ff_1v98_125 at both supply ends in the CI run of 2026-12-25, and at least 74 mV at the
-       crossings (doc/crossings.md), schematic.
+       is W 320, L 2 (doc/notes/core_ota_pair_crossings.md, doc/notes/r2_range.md): 167.5 to
+       168.8 mV of margin at ff_1v98_125 at both supply ends (signoff sim of dcop, 2026-12-26),
+       and at least 128.5 mV at the crossings (doc/crossings.md), extracted core.
      - Project row core_ota_tail_margin_hot: dcop prints tail_margin_mv at ff_1v98_125 at 1.62
        and 1.98 V, at least 50 mV.
    * - DR12
@@ -162,7 +162,7 @@ no simulation.
        14.5 units of a unit resistor simulated at the bench's corner and temperature, VREF inside
        1.05 to 1.30 V and INP - INN within 5 mV. The trim bench sends the same lines to its
        session. idd and startup also require the transient to end within 0.1 % of the live
-       operating point.
+       operating point, and run no ramp from a point that is not live.
      - Faults swapped_core_inputs, swapped_core_inputs_idd and swapped_core_inputs_startup;
        tests/test_live.py with dead, latched and offset stand-ins.
    * - DR17
@@ -192,7 +192,7 @@ no simulation.
      - A core offset of 2.4 sigma railed r4 at +-25 % of G.
      - high
      - r4 spans 0.49 to 1.53 of G at mid-scale in eight bits; the core OTA's offset sigma is
-       about 0.5 mV by Pelgrom.
+       0.41 mV over the 30 samples since its pair grew (L5).
      - The mismatch trim run (a code at a rail fails the bench); tests/test_procedure.py with a
        core error of +-24 mV.
    * - DR21
@@ -264,11 +264,10 @@ from the extracted core (capacitance only) unless a row says otherwise.
        the centre, Q1's eight units in the rows above and below and a ring of dummies; the 37
        R1, R2a, R2b units in one row, mirrored about the middle unit, with an end dummy each
        side; the tap string above its tree rows, one tap per leaf column; the decoder below;
-       the 8 x 8 um feedforward MIM. The wire loads are gone from the schematic, and every row
-       of signoff/pepvgoref.toml runs on the extraction.
-     - signoff/kuijk_core.toml: drc (KLayout deck and Magic's full rules), lvs (957 devices,
-       14 ports), pex (2436 fF of wiring), core_area 20955 um2 (CI run of 2026-12-25 on the
-       drawn core, extracted layout).
+       the 16 x 16 um feedforward MIM in the corner right of the trees. The wire loads are gone
+       from the schematic, and every row of signoff/pepvgoref.toml runs on the extraction.
+     - signoff/kuijk_core.toml: drc (KLayout deck and Magic's full rules), lvs, pex,
+       core_area (figures in the README's layout section, from the CI run it names).
    * - L2
      - The tap string is not interdigitated with R1, R2a and R2b as the plan draws it.
      - low
@@ -284,11 +283,13 @@ from the extracted core (capacitance only) unless a row says otherwise.
      - medium
      - For the string: the core's own bench finds VO where INP equals INN at codes across
        every group boundary, at both ends and at mid-scale, and fails unless every code is live
-       and reads back and every step is positive. For R1, R2a and R2b it is not closed: a unit
-       in the wrong chain moves VO at mid-scale, which core_r2 prints (vo_mid_v) and no row
-       judges; it stays on signoff/pending as resistor_chain_check.
-     - r2_step_at_vo (core_r2 bench) and tests/test_core_r2.py, whose stand-in core has known
-       steps, a falling step and a dead branch.
+       and reads back and every step is positive. For R1, R2a and R2b: the row vo_mid_code
+       holds VO at r2 = 64 inside 1.100 to 1.125 V. The three corners give 1.1119 to 1.1138 V
+       on the extracted core; with one R2a unit short VO read 1.0718 V, and with one R2a unit
+       moved into R1's foot 0.946 V (core_r2 at tt on edited copies of the schematic netlist,
+       2026-12-26).
+     - r2_step_at_vo and vo_mid_code (core_r2 bench) and tests/test_core_r2.py, whose stand-in
+       core has known steps, a falling step and a dead branch.
    * - L4
      - A Q1 unit left off its emitter strap is a slip that no simulation of the schematic can
        see.
@@ -300,7 +301,12 @@ from the extracted core (capacitance only) unless a row says otherwise.
        below its mid-code value, and r2 ends at code 0 (trim bench, CI run of 2026-12-25 on the
        drawn core).
      - high
-     - Not fixed. The r2 codes of the other 29 samples spread by about 20 codes (10 mV), so the
-       range is about three sigma wide on the low side instead of four (doc/notes/r2_range.md).
-     - tc_trimmed_mismatch and vref_trimmed_mismatch, on signoff/pending.
+     - The core OTA's offset through its noise gain was 9.8 of VREF's 10.9 mV sigma at mid
+       code. Its input pair went from W 80, L 2 to W 320, L 2 and the summer's from W 40, L 2
+       to W 80, L 4, both four times the area; CFF and Cinp went from 8 x 8 to 16 x 16 um to
+       keep pm_core (doc/notes/r2_range.md, doc/notes/core_loop_phase_margin.md). Over the same
+       30 samples every trim ends inside its ranges, r2 from 20 to 84 (sigma 13.9 codes), TC at
+       most 9.38 ppm/C and VREF at most 0.261 mV from VGO (signoff sim trim at tt, 30 samples,
+       extracted core, 2026-12-25).
+     - tc_trimmed_mismatch and vref_trimmed_mismatch (trim bench, 30 samples).
 

@@ -2,44 +2,46 @@
 # string with its two switch trees, their decoder and the feedforward capacitor, placed and
 # wired. make layout runs it in an empty folder and keeps the GDS in build/layout.
 
-# Drawing helpers, in a namespace to keep clear of other parts' procs
+# Drawing helpers shared by every part: um, snapped to the 5 nm grid, corners in any order
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    paint $layer
+}
+
+# via1 of the given size centred at (x, y), with metal1 and metal2 grown around it
+proc via1_at {x y width height {grow 0.06}} {
+    set half_width [expr {$width / 2.0}]
+    set half_height [expr {$height / 2.0}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $half_width - $grow}] [expr {$y - $half_height - $grow}] \
+            [expr {$x + $half_width + $grow}] [expr {$y + $half_height + $grow}]
+    }
+    rect via1 [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+# The arrays' helpers, in a namespace to keep clear of other parts' procs
 
 namespace eval kuijk_arrays {
-    proc snap_um {value} {
-        return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-    }
-
-    proc paint_rect {layer x0 y0 x1 y1} {
-        box [snap_um $x0]um [snap_um $y0]um [snap_um $x1]um [snap_um $y1]um
-        paint $layer
-    }
-
-    # Via1 of the given size centred at (x, y), with metal1 and metal2 around it
-    proc via1_at {x y width height} {
-        set half_width [expr {$width / 2.0}]
-        set half_height [expr {$height / 2.0}]
-        set grow 0.06
-        paint_rect metal1 [expr {$x - $half_width - $grow}] [expr {$y - $half_height - $grow}] \
-            [expr {$x + $half_width + $grow}] [expr {$y + $half_height + $grow}]
-        paint_rect metal2 [expr {$x - $half_width - $grow}] [expr {$y - $half_height - $grow}] \
-            [expr {$x + $half_width + $grow}] [expr {$y + $half_height + $grow}]
-        paint_rect via1 [expr {$x - $half_width}] [expr {$y - $half_height}] \
-            [expr {$x + $half_width}] [expr {$y + $half_height}]
-    }
-
     # Pin rectangle on metal2, as returned to the caller
     proc pad {x0 y0 x1 y1} {
-        return [list metal2 [snap_um $x0] [snap_um $y0] [snap_um $x1] [snap_um $y1]]
+        return [list metal2 [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]]
     }
 
     proc pin_label {name layer x0 y0 x1 y1} {
-        box [snap_um $x0]um [snap_um $y0]um [snap_um $x1]um [snap_um $y1]um
+        box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
         label $name FreeSans 0.2um 0 0 0 c $layer
         port make
     }
 
     proc place_device {instance x y device args} {
-        box [snap_um $x]um [snap_um $y]um [snap_um $x]um [snap_um $y]um
+        box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
         magic::gencell $device $instance {*}$args
         select clear
     }
@@ -98,12 +100,12 @@ proc draw_pnp_array {} {
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch}]
             set y [expr {$row * $pitch}]
-            kuijk_arrays::paint_rect locali [expr {$x + 0.50}] [expr {$y + 3.05}] [expr {$x + 1.10}] [expr {$y + 3.65}]
-            kuijk_arrays::paint_rect locali [expr {$x + 5.60}] [expr {$y + 3.05}] [expr {$x + 6.20}] [expr {$y + 3.65}]
-            kuijk_arrays::paint_rect locali [expr {$x + 3.05}] [expr {$y + 0.50}] [expr {$x + 3.65}] [expr {$y + 1.10}]
-            kuijk_arrays::paint_rect locali [expr {$x + 3.05}] [expr {$y + 5.60}] [expr {$x + 3.65}] [expr {$y + 6.20}]
+            rect locali [expr {$x + 0.50}] [expr {$y + 3.05}] [expr {$x + 1.10}] [expr {$y + 3.65}]
+            rect locali [expr {$x + 5.60}] [expr {$y + 3.05}] [expr {$x + 6.20}] [expr {$y + 3.65}]
+            rect locali [expr {$x + 3.05}] [expr {$y + 0.50}] [expr {$x + 3.65}] [expr {$y + 1.10}]
+            rect locali [expr {$x + 3.05}] [expr {$y + 5.60}] [expr {$x + 3.65}] [expr {$y + 6.20}]
             if {$net($row,$column) eq "VSS"} {
-                kuijk_arrays::paint_rect locali [expr {$x + 1.20}] [expr {$y + 3.05}] [expr {$x + 1.75}] [expr {$y + 3.65}]
+                rect locali [expr {$x + 1.20}] [expr {$y + 3.05}] [expr {$x + 1.75}] [expr {$y + 3.65}]
             }
         }
     }
@@ -112,15 +114,15 @@ proc draw_pnp_array {} {
     set strap 0.5
     foreach row {1 3} {
         set y [expr {$row * $pitch + $half}]
-        kuijk_arrays::paint_rect metal2 0 [expr {$y - $strap}] $width [expr {$y + $strap}]
+        rect metal2 0 [expr {$y - $strap}] $width [expr {$y + $strap}]
     }
     set y [expr {2 * $pitch + $half}]
-    kuijk_arrays::paint_rect metal2 0 [expr {$y - $strap}] [expr {2 * $pitch + $half + 1.0}] [expr {$y + $strap}]
-    kuijk_arrays::paint_rect metal2 [expr {3 * $pitch + $half - 1.0}] [expr {$y - $strap}] $width [expr {$y + $strap}]
+    rect metal2 0 [expr {$y - $strap}] [expr {2 * $pitch + $half + 1.0}] [expr {$y + $strap}]
+    rect metal2 [expr {3 * $pitch + $half - 1.0}] [expr {$y - $strap}] $width [expr {$y + $strap}]
     for {set row 1} {$row <= 3} {incr row} {
         for {set column 1} {$column <= 4} {incr column} {
             if {$net($row,$column) ne "VSS"} {
-                kuijk_arrays::via1_at [expr {$column * $pitch + $half}] [expr {$row * $pitch + $half}] 1.8 0.6
+                via1_at [expr {$column * $pitch + $half}] [expr {$row * $pitch + $half}] 1.8 0.6
             }
         }
     }
@@ -129,9 +131,9 @@ proc draw_pnp_array {} {
     set y_low [expr {$pitch + $half}]
     set y_high [expr {3 * $pitch + $half}]
     foreach x [list [expr {$pitch + 0.13}] [expr {$width - $pitch - 0.13}]] {
-        kuijk_arrays::paint_rect metal1 [expr {$x - 0.4}] [expr {$y_low - $strap}] [expr {$x + 0.4}] [expr {$y_high + $strap}]
-        kuijk_arrays::via1_at $x $y_low 0.5 0.6
-        kuijk_arrays::via1_at $x $y_high 0.5 0.6
+        rect metal1 [expr {$x - 0.4}] [expr {$y_low - $strap}] [expr {$x + 0.4}] [expr {$y_high + $strap}]
+        via1_at $x $y_low 0.5 0.6
+        via1_at $x $y_high 0.5 0.6
     }
 
     # VSS pads on the outer collector rings of the corner dummies
@@ -139,10 +141,10 @@ proc draw_pnp_array {} {
     foreach row {0 4} {
         set y [expr {$row * $pitch + $half}]
         foreach {ring_x pad_x0 pad_x1} [list 0.375 0 1.0 [expr {$width - 0.375}] [expr {$width - 1.0}] $width] {
-            kuijk_arrays::paint_rect mcon [expr {$ring_x - 0.085}] [expr {$y - 0.45}] [expr {$ring_x + 0.085}] [expr {$y + 0.45}]
-            kuijk_arrays::paint_rect metal1 [expr {$ring_x - 0.275}] [expr {$y - 0.6}] [expr {$ring_x + 0.275}] [expr {$y + 0.6}]
-            kuijk_arrays::via1_at $ring_x $y 0.3 0.9
-            kuijk_arrays::paint_rect metal2 $pad_x0 [expr {$y - 0.6}] $pad_x1 [expr {$y + 0.6}]
+            rect mcon [expr {$ring_x - 0.085}] [expr {$y - 0.45}] [expr {$ring_x + 0.085}] [expr {$y + 0.45}]
+            rect metal1 [expr {$ring_x - 0.275}] [expr {$y - 0.6}] [expr {$ring_x + 0.275}] [expr {$y + 0.6}]
+            via1_at $ring_x $y 0.3 0.9
+            rect metal2 $pad_x0 [expr {$y - 0.6}] $pad_x1 [expr {$y + 0.6}]
             lappend vss_pads [kuijk_arrays::pad $pad_x0 [expr {$y - 0.6}] $pad_x1 [expr {$y + 0.6}]]
         }
     }
@@ -162,7 +164,7 @@ proc draw_pnp_array {} {
         kuijk_arrays::pin_label $name {*}[lindex $pads 0]
     }
 
-    return [dict create width [kuijk_arrays::snap_um $width] height [kuijk_arrays::snap_um $height] pins $pins]
+    return [dict create width [on_grid $width] height [on_grid $height] pins $pins]
 }
 
 # Kuijk resistor array
@@ -269,7 +271,7 @@ proc draw_resistor_array {} {
         foreach sign {-1 1} {
             set y0 [expr {$center_y + $sign * $head_low}]
             set y1 [expr {$center_y + $sign * $head_high}]
-            kuijk_arrays::paint_rect locali [expr {min($ring_x, $strip_x($index))}] [expr {min($y0, $y1)}] \
+            rect locali [expr {min($ring_x, $strip_x($index))}] [expr {min($y0, $y1)}] \
                 [expr {max($ring_x, $strip_x($index))}] [expr {max($y0, $y1)}]
         }
     }
@@ -295,9 +297,9 @@ proc draw_resistor_array {} {
             foreach x $xs {
                 set head_y [expr {$center_y + $sign * $head_edge}]
                 set far_y [expr {$track_y + $sign * 0.26}]
-                kuijk_arrays::paint_rect metal1 [expr {$x - 0.25}] [expr {min($head_y, $far_y)}] \
+                rect metal1 [expr {$x - 0.25}] [expr {min($head_y, $far_y)}] \
                     [expr {$x + 0.25}] [expr {max($head_y, $far_y)}]
-                kuijk_arrays::via1_at $x $track_y 0.3 0.4
+                via1_at $x $track_y 0.3 0.4
             }
             if {$net in $pin_nets} {
                 set x0 0
@@ -308,7 +310,7 @@ proc draw_resistor_array {} {
             }
             set y0 [expr {$track_y - $track_half}]
             set y1 [expr {$track_y + $track_half}]
-            kuijk_arrays::paint_rect metal2 $x0 $y0 $x1 $y1
+            rect metal2 $x0 $y0 $x1 $y1
             if {$net in $pin_nets} {
                 # end pads, then the whole track, which is free for a via anywhere
                 dict set pins $net [list \
@@ -323,14 +325,14 @@ proc draw_resistor_array {} {
     set vss_pads {}
     foreach side {-1 1} {
         set ring_x [expr {$center_x + $side * $ring_offset}]
-        kuijk_arrays::paint_rect locali [expr {$ring_x - 0.25}] [expr {$center_y - 0.6}] [expr {$ring_x + 0.25}] [expr {$center_y + 0.6}]
-        kuijk_arrays::paint_rect mcon [expr {$ring_x - 0.12}] [expr {$center_y - 0.45}] [expr {$ring_x + 0.12}] [expr {$center_y + 0.45}]
-        kuijk_arrays::paint_rect metal1 [expr {$ring_x - 0.25}] [expr {$center_y - 0.6}] [expr {$ring_x + 0.25}] [expr {$center_y + 0.6}]
-        kuijk_arrays::via1_at $ring_x $center_y 0.3 0.9
+        rect locali [expr {$ring_x - 0.25}] [expr {$center_y - 0.6}] [expr {$ring_x + 0.25}] [expr {$center_y + 0.6}]
+        rect mcon [expr {$ring_x - 0.12}] [expr {$center_y - 0.45}] [expr {$ring_x + 0.12}] [expr {$center_y + 0.45}]
+        rect metal1 [expr {$ring_x - 0.25}] [expr {$center_y - 0.6}] [expr {$ring_x + 0.25}] [expr {$center_y + 0.6}]
+        via1_at $ring_x $center_y 0.3 0.9
         set pad_x0 [expr {$side < 0 ? 0 : $width - 1.0}]
         set y0 [expr {$center_y - 0.6}]
         set y1 [expr {$center_y + 0.6}]
-        kuijk_arrays::paint_rect metal2 $pad_x0 $y0 [expr {$pad_x0 + 1.0}] $y1
+        rect metal2 $pad_x0 $y0 [expr {$pad_x0 + 1.0}] $y1
         lappend vss_pads [kuijk_arrays::pad $pad_x0 $y0 [expr {$pad_x0 + 1.0}] $y1]
     }
     dict set pins VSS $vss_pads
@@ -339,7 +341,7 @@ proc draw_resistor_array {} {
         kuijk_arrays::pin_label $name {*}[lindex $pads 0]
     }
 
-    return [dict create width [kuijk_arrays::snap_um $width] height [kuijk_arrays::snap_um $height] pins $pins]
+    return [dict create width [on_grid $width] height [on_grid $height] pins $pins]
 }
 
 # r2 tap string and the two switch trees
@@ -361,23 +363,6 @@ namespace eval tap_trees {
     variable vbe2_x 3.5
     variable return_x 4.7
 
-}
-
-proc tap_trees::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc tap_trees::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
-
-proc tap_trees::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # One transistor. Local frame: l along the current, w along the width, gate contact at +w.
@@ -442,10 +427,10 @@ proc tap_trees::strip {kind x0 x1 y metal_x0} {
 proc tap_trees::pin {name layer x0 y0 x1 y1} {
     upvar pins pins
     rect $layer $x0 $y0 $x1 $y1
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make
-    dict lappend pins $name [list $layer [grid $x0] [grid $y0] [grid $x1] [grid $y1]]
+    dict lappend pins $name [list $layer [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]]
 }
 
 # Fan-out of the 32 tap select lines from the 1 um bus to the 3 um leaf columns. The columns
@@ -504,47 +489,47 @@ proc draw_tap_trees {} {
         set y [expr {$base + $g * $row}]
 
         tap_trees::strip p [expr {$left - 1.2}] $well_x1 $y [expr {$vss_x - 0.25}]
-        tap_trees::via1 $vss_x [expr {$y + 0.205}]
-        tap_trees::rect nwell $well_x0 [expr {$y + 1.9}] $well_x1 [expr {$y + 8.51}]
+        via1_at $vss_x [expr {$y + 0.205}] 0.26 0.26 0.03
+        rect nwell $well_x0 [expr {$y + 1.9}] $well_x1 [expr {$y + 8.51}]
         tap_trees::strip n [expr {$left - 1.0}] [expr {$well_x1 - 0.3}] [expr {$y + 5.0}] [expr {$vdd_x - 0.25}]
-        tap_trees::via1 $vdd_x [expr {$y + 5.205}]
+        via1_at $vdd_x [expr {$y + 5.205}] 0.26 0.26 0.03
 
         # rails
-        tap_trees::rect metal1 [expr {$vbe2_x - 0.25}] [expr {$y + 0.51}] [expr {$left + $column * $lines - 1.0}] [expr {$y + 0.8}]
-        tap_trees::via1 $vbe2_x [expr {$y + 0.655}]
-        tap_trees::rect metal1 [expr {$left + 1.5}] [expr {$y + 1.945}] [expr {$gates + 4.97}] [expr {$y + 2.235}]
-        tap_trees::rect metal1 [expr {$left + 1.5}] [expr {$y + 8.175}] [expr {$gates + 4.97}] [expr {$y + 8.465}]
+        rect metal1 [expr {$vbe2_x - 0.25}] [expr {$y + 0.51}] [expr {$left + $column * $lines - 1.0}] [expr {$y + 0.8}]
+        via1_at $vbe2_x [expr {$y + 0.655}] 0.26 0.26 0.03
+        rect metal1 [expr {$left + 1.5}] [expr {$y + 1.945}] [expr {$gates + 4.97}] [expr {$y + 2.235}]
+        rect metal1 [expr {$left + 1.5}] [expr {$y + 8.175}] [expr {$gates + 4.97}] [expr {$y + 8.465}]
 
         for {set i 0} {$i < $lines} {incr i} {
             set x [expr {$left + $column * $i}]
 
             # match leaf: VBE2 to match_group
             set gate_n [tap_trees::mos n [expr {$x + 1.0}] [expr {$y + 1.15}] 0.42 0.15 v 1]
-            tap_trees::rect metal1 [expr {$x + 0.665}] [expr {$y + 0.6}] [expr {$x + 0.895}] [expr {$y + 1.0}]
-            tap_trees::rect metal1 [expr {$x + 1.105}] [expr {$y + 1.0}] [expr {$x + 1.9}] [expr {$y + 1.3}]
-            tap_trees::rect metal1 [expr {$x + 1.6}] [expr {$y + 1.0}] [expr {$x + 1.9}] [expr {$y + 2.0}]
+            rect metal1 [expr {$x + 0.665}] [expr {$y + 0.6}] [expr {$x + 0.895}] [expr {$y + 1.0}]
+            rect metal1 [expr {$x + 1.105}] [expr {$y + 1.0}] [expr {$x + 1.9}] [expr {$y + 1.3}]
+            rect metal1 [expr {$x + 1.6}] [expr {$y + 1.0}] [expr {$x + 1.9}] [expr {$y + 2.0}]
             set gate_p [tap_trees::mos p [expr {$x + 2.0}] [expr {$y + 3.35}] 2 0.35 v 1]
-            tap_trees::rect metal1 [expr {$x + 2.205}] [expr {$y + 2.1}] [expr {$x + 2.435}] [expr {$y + 2.5}]
-            tap_trees::rect metal1 [expr {$x - 0.16}] [expr {$y + 3.2}] [expr {$x + 1.795}] [expr {$y + 3.5}]
-            tap_trees::via1 $x [expr {$y + 3.35}]
-            tap_trees::via1 $x [expr {$y + 0.655}]
-            tap_trees::rect metal2 [expr {$x - 0.15}] [expr {$y + 0.655}] [expr {$x + 0.15}] [expr {$y + 3.35}]
-            tap_trees::via1 {*}$gate_n
-            tap_trees::via1 {*}$gate_p
+            rect metal1 [expr {$x + 2.205}] [expr {$y + 2.1}] [expr {$x + 2.435}] [expr {$y + 2.5}]
+            rect metal1 [expr {$x - 0.16}] [expr {$y + 3.2}] [expr {$x + 1.795}] [expr {$y + 3.5}]
+            via1_at $x [expr {$y + 3.35}] 0.26 0.26 0.03
+            via1_at $x [expr {$y + 0.655}] 0.26 0.26 0.03
+            rect metal2 [expr {$x - 0.15}] [expr {$y + 0.655}] [expr {$x + 0.15}] [expr {$y + 3.35}]
+            via1_at {*}$gate_n 0.26 0.26 0.03
+            via1_at {*}$gate_p 0.26 0.26 0.03
 
             # tree leaf: tap to tree_group
             set gate_p [tap_trees::mos p [expr {$x + 2.0}] [expr {$y + 7.06}] 2 0.35 v -1]
-            tap_trees::rect metal1 [expr {$x + 2.205}] [expr {$y + 7.9}] [expr {$x + 2.435}] [expr {$y + 8.3}]
-            tap_trees::rect metal1 [expr {$x - 0.16}] [expr {$y + 6.91}] [expr {$x + 1.795}] [expr {$y + 7.21}]
+            rect metal1 [expr {$x + 2.205}] [expr {$y + 7.9}] [expr {$x + 2.435}] [expr {$y + 8.3}]
+            rect metal1 [expr {$x - 0.16}] [expr {$y + 6.91}] [expr {$x + 1.795}] [expr {$y + 7.21}]
             set gate_n [tap_trees::mos n [expr {$x + 1.0}] [expr {$y + 9.26}] 0.42 0.15 v -1]
-            tap_trees::rect metal1 [expr {$x + 1.105}] [expr {$y + 9.11}] [expr {$x + 1.9}] [expr {$y + 9.41}]
-            tap_trees::rect metal1 [expr {$x + 1.6}] [expr {$y + 8.41}] [expr {$x + 1.9}] [expr {$y + 9.41}]
-            tap_trees::rect metal1 [expr {$x + 0.665}] [expr {$y + 9.3}] [expr {$x + 0.895}] [expr {$y + 10.3}]
-            tap_trees::via1 $x [expr {$y + 7.06}]
-            tap_trees::via1 $x [expr {$y + 11.1}]
-            tap_trees::rect metal2 [expr {$x - 0.15}] [expr {$y + 7.06}] [expr {$x + 0.15}] [expr {$y + 11.1}]
-            tap_trees::via1 {*}$gate_n
-            tap_trees::via1 {*}$gate_p
+            rect metal1 [expr {$x + 1.105}] [expr {$y + 9.11}] [expr {$x + 1.9}] [expr {$y + 9.41}]
+            rect metal1 [expr {$x + 1.6}] [expr {$y + 8.41}] [expr {$x + 1.9}] [expr {$y + 9.41}]
+            rect metal1 [expr {$x + 0.665}] [expr {$y + 9.3}] [expr {$x + 0.895}] [expr {$y + 10.3}]
+            via1_at $x [expr {$y + 7.06}] 0.26 0.26 0.03
+            via1_at $x [expr {$y + 11.1}] 0.26 0.26 0.03
+            rect metal2 [expr {$x - 0.15}] [expr {$y + 7.06}] [expr {$x + 0.15}] [expr {$y + 11.1}]
+            via1_at {*}$gate_n 0.26 0.26 0.03
+            via1_at {*}$gate_p 0.26 0.26 0.03
         }
 
         # string row: shared heads are the taps, 16 steps a row, 15 in the last
@@ -552,23 +537,23 @@ proc draw_tap_trees {} {
         for {set h 0} {$h <= $steps} {incr h} {
             set x [expr {$left + $column * $h}]
             set half [expr {($column - $body) / 2.0}]
-            tap_trees::rect xpc [expr {$x - $half}] [expr {$y + 10.1}] [expr {$x + $half}] [expr {$y + 12.1}]
-            tap_trees::rect viali [expr {$x - $half + 0.09}] [expr {$y + 10.18}] [expr {$x + $half - 0.09}] [expr {$y + 12.02}]
-            tap_trees::rect metal1 [expr {$x - $half + 0.03}] [expr {$y + 10.15}] [expr {$x + $half - 0.03}] [expr {$y + 12.05}]
+            rect xpc [expr {$x - $half}] [expr {$y + 10.1}] [expr {$x + $half}] [expr {$y + 12.1}]
+            rect viali [expr {$x - $half + 0.09}] [expr {$y + 10.18}] [expr {$x + $half - 0.09}] [expr {$y + 12.02}]
+            rect metal1 [expr {$x - $half + 0.03}] [expr {$y + 10.15}] [expr {$x + $half - 0.03}] [expr {$y + 12.05}]
             if {$h < $steps} {
-                tap_trees::rect ppolyres [expr {$x + $half}] [expr {$y + 10.1}] [expr {$x + $half + $body}] [expr {$y + 12.1}]
+                rect ppolyres [expr {$x + $half}] [expr {$y + 10.1}] [expr {$x + $half + $body}] [expr {$y + 12.1}]
             }
         }
 
         # row end joins the first head of the next row, about 12 ohm against a 355 ohm step
         if {$g < $groups - 1} {
             set x [expr {$left + $column * $lines}]
-            tap_trees::rect metal1 [expr {$x - 1.0}] [expr {$y + 12.0}] [expr {$x + 1.0}] [expr {$y + 12.3}]
-            tap_trees::rect metal1 [expr {$return_x - 0.3}] [expr {$y + 12.2}] [expr {$x + 1.0}] [expr {$y + 12.85}]
-            tap_trees::via1 $return_x [expr {$y + 12.5}]
-            tap_trees::rect metal2 [expr {$return_x - 0.3}] [expr {$y + 12.5}] [expr {$return_x + 0.3}] [expr {$y + $row + 11.1}]
-            tap_trees::via1 $return_x [expr {$y + $row + 11.1}]
-            tap_trees::rect metal1 [expr {$return_x - 0.3}] [expr {$y + $row + 10.95}] [expr {$left - 1.0}] [expr {$y + $row + 11.25}]
+            rect metal1 [expr {$x - 1.0}] [expr {$y + 12.0}] [expr {$x + 1.0}] [expr {$y + 12.3}]
+            rect metal1 [expr {$return_x - 0.3}] [expr {$y + 12.2}] [expr {$x + 1.0}] [expr {$y + 12.85}]
+            via1_at $return_x [expr {$y + 12.5}] 0.26 0.26 0.03
+            rect metal2 [expr {$return_x - 0.3}] [expr {$y + 12.5}] [expr {$return_x + 0.3}] [expr {$y + $row + 11.1}]
+            via1_at $return_x [expr {$y + $row + 11.1}] 0.26 0.26 0.03
+            rect metal1 [expr {$return_x - 0.3}] [expr {$y + $row + 10.95}] [expr {$left - 1.0}] [expr {$y + $row + 11.25}]
         }
 
         # group gates, gate contacts on the left towards the bus
@@ -579,20 +564,20 @@ proc draw_tap_trees {} {
         set match_p [tap_trees::mos p [expr {$gates + 3.0}] [expr {$y + 2.81}] 4 0.35 h -1]
         foreach {gate line} [list $tree_n $select $tree_p [expr {$select + 1}] $match_n $select $match_p [expr {$select + 1}]] {
             lassign $gate gx gy
-            tap_trees::via1 $line $gy
-            tap_trees::rect metal1 [expr {$line - 0.16}] [expr {$gy - 0.155}] [expr {$gx + 0.16}] [expr {$gy + 0.155}]
+            via1_at $line $gy 0.26 0.26 0.03
+            rect metal1 [expr {$line - 0.16}] [expr {$gy - 0.155}] [expr {$gx + 0.16}] [expr {$gy + 0.155}]
         }
-        tap_trees::rect metal1 [expr {$gates + 1.03}] [expr {$y + 8.4}] [expr {$gates + 1.97}] [expr {$y + 9.0}]
-        tap_trees::rect metal1 [expr {$gates + 1.03}] [expr {$y + 7.9}] [expr {$gates + 4.97}] [expr {$y + 8.3}]
-        tap_trees::rect metal1 [expr {$gates + 1.03}] [expr {$y + 1.3}] [expr {$gates + 1.97}] [expr {$y + 2.0}]
-        tap_trees::rect metal1 [expr {$gates + 1.03}] [expr {$y + 2.2}] [expr {$gates + 4.97}] [expr {$y + 2.5}]
+        rect metal1 [expr {$gates + 1.03}] [expr {$y + 8.4}] [expr {$gates + 1.97}] [expr {$y + 9.0}]
+        rect metal1 [expr {$gates + 1.03}] [expr {$y + 7.9}] [expr {$gates + 4.97}] [expr {$y + 8.3}]
+        rect metal1 [expr {$gates + 1.03}] [expr {$y + 1.3}] [expr {$gates + 1.97}] [expr {$y + 2.0}]
+        rect metal1 [expr {$gates + 1.03}] [expr {$y + 2.2}] [expr {$gates + 4.97}] [expr {$y + 2.5}]
         foreach {y0 y1 spine} [list 9.405 9.635 $inn_x 7.165 7.395 $inn_x 0.775 1.005 $inp_x 3.015 3.245 $inp_x] {
-            tap_trees::rect metal1 [expr {$gates + 1.03}] [expr {$y + $y0}] [expr {$spine + 0.16}] [expr {$y + $y1}]
-            tap_trees::via1 $spine [expr {$y + ($y0 + $y1) / 2.0}]
+            rect metal1 [expr {$gates + 1.03}] [expr {$y + $y0}] [expr {$spine + 0.16}] [expr {$y + $y1}]
+            via1_at $spine [expr {$y + ($y0 + $y1) / 2.0}] 0.26 0.26 0.03
         }
     }
     tap_trees::strip p [expr {$left - 1.2}] $well_x1 $top_strip [expr {$vss_x - 0.25}]
-    tap_trees::via1 $vss_x [expr {$top_strip + 0.205}]
+    via1_at $vss_x [expr {$top_strip + 0.205}] 0.26 0.26 0.03
 
     # select lines: tap lines through the fan-out up to the top row, group lines up to their row
     set top_row [expr {$base + ($groups - 1) * $row}]
@@ -604,17 +589,17 @@ proc draw_tap_trees {} {
         lassign $line old new t
         set end [expr {$top_row + ($k % 2 ? 5.74 : 8.775)}]
         set ty [expr {$first_track + ($t - 1) * $track}]
-        tap_trees::rect metal2 [expr {$old - 0.15}] 0 [expr {$old + 0.15}] $ty
-        tap_trees::via1 $old $ty
-        tap_trees::rect metal1 [expr {$new - 0.16}] [expr {$ty - 0.15}] [expr {$old + 0.16}] [expr {$ty + 0.15}]
-        tap_trees::via1 $new $ty
-        tap_trees::rect metal2 [expr {$new - 0.15}] $ty [expr {$new + 0.15}] $end
+        rect metal2 [expr {$old - 0.15}] 0 [expr {$old + 0.15}] $ty
+        via1_at $old $ty 0.26 0.26 0.03
+        rect metal1 [expr {$new - 0.16}] [expr {$ty - 0.15}] [expr {$old + 0.16}] [expr {$ty + 0.15}]
+        via1_at $new $ty 0.26 0.26 0.03
+        rect metal2 [expr {$new - 0.15}] $ty [expr {$new + 0.15}] $end
     }
     for {set g 0} {$g < $groups} {incr g} {
         set y [expr {$base + $g * $row}]
         set x [expr {$group_bus + 2 * $g}]
-        tap_trees::rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y + 9.3}]
-        tap_trees::rect metal2 [expr {$x + 0.85}] 0 [expr {$x + 1.15}] [expr {$y + 7.6}]
+        rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y + 9.3}]
+        rect metal2 [expr {$x + 0.85}] 0 [expr {$x + 1.15}] [expr {$y + 7.6}]
     }
     for {set k 0} {$k < [llength $names]} {incr k} {
         set x [expr {$bus_x0 + $k}]
@@ -623,29 +608,29 @@ proc draw_tap_trees {} {
 
     # spines and pins; the spines stop short of the bottom edge, where the decoder abuts
     foreach {name x} [list VSS $vss_x VDD $vdd_x VBE2 $vbe2_x] {
-        tap_trees::rect metal2 [expr {$x - 0.25}] 1.0 [expr {$x + 0.25}] $height
+        rect metal2 [expr {$x - 0.25}] 1.0 [expr {$x + 0.25}] $height
         tap_trees::pin $name metal2 [expr {$x - 0.3}] [expr {$height - 0.8}] [expr {$x + 0.3}] $height
     }
     foreach {name x} [list VSS $vss_x VDD $vdd_x] {
-        tap_trees::rect metal2 [expr {$x - 0.3}] 1.0 [expr {$x + 0.3}] 1.8
-        dict lappend pins $name [list metal2 [tap_trees::grid [expr {$x - 0.3}]] 1.000 [tap_trees::grid [expr {$x + 0.3}]] 1.800]
+        rect metal2 [expr {$x - 0.3}] 1.0 [expr {$x + 0.3}] 1.8
+        dict lappend pins $name [list metal2 [on_grid [expr {$x - 0.3}]] 1.000 [on_grid [expr {$x + 0.3}]] 1.800]
     }
     foreach {name x} [list INN $inn_x INP $inp_x] {
-        tap_trees::rect metal2 [expr {$x - 0.2}] $base [expr {$x + 0.2}] $height
+        rect metal2 [expr {$x - 0.2}] $base [expr {$x + 0.2}] $height
         tap_trees::pin $name metal2 [expr {$x - 0.3}] [expr {$height - 0.8}] [expr {$x + 0.3}] $height
     }
 
     # string ends: tap 0 to the left edge, tap 127 to the top edge
     set head_y [expr {$base + 11.1}]
-    tap_trees::rect metal1 0 [expr {$head_y - 0.15}] [expr {$left - 1.0}] [expr {$head_y + 0.15}]
-    tap_trees::via1 0.4 $head_y
+    rect metal1 0 [expr {$head_y - 0.15}] [expr {$left - 1.0}] [expr {$head_y + 0.15}]
+    via1_at 0.4 $head_y 0.26 0.26 0.03
     tap_trees::pin r1_top metal2 0 [expr {$head_y - 0.4}] 0.8 [expr {$head_y + 0.4}]
     set x [expr {$left + $column * ($lines - 1)}]
-    tap_trees::rect metal2 [expr {$x - 0.15}] [expr {$top_row + 11.1}] [expr {$x + 0.15}] $height
+    rect metal2 [expr {$x - 0.15}] [expr {$top_row + 11.1}] [expr {$x + 0.15}] $height
     tap_trees::pin r1_bottom metal2 [expr {$x - 0.4}] [expr {$height - 0.8}] [expr {$x + 0.4}] $height
 
     select clear
-    return [dict create width [tap_trees::grid $width] height [tap_trees::grid $height] select_x0 [tap_trees::grid $bus_x0] pins $pins]
+    return [dict create width [on_grid $width] height [on_grid $height] select_x0 [on_grid $bus_x0] pins $pins]
 }
 
 # decode of r2[6:0] for the switch trees
@@ -686,20 +671,15 @@ proc decoder::fmt {value} {
     return [format %.3f $value]
 }
 
-proc decoder::paint_box {layer x0 y0 x1 y1} {
-    box values [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
-    paint $layer
-}
-
 # rectangle in row coordinates: row B keeps y, row A mirrors it from the top edge
 proc decoder::row_box {layer x0 x1 yrange} {
     variable row
     variable height
     lassign $yrange y0 y1
     if {$row eq "B"} {
-        paint_box $layer $x0 $y0 $x1 $y1
+        rect $layer $x0 $y0 $x1 $y1
     } else {
-        paint_box $layer $x0 [expr {$height - $y1}] $x1 [expr {$height - $y0}]
+        rect $layer $x0 [expr {$height - $y1}] $x1 [expr {$height - $y0}]
     }
 }
 
@@ -722,14 +702,14 @@ proc decoder::gate_to_track {x net} {
     variable height
     set y [track_y $net]
     if {$row eq "B"} {
-        paint_box poly [expr {$x - 0.075}] 1.24 [expr {$x + 0.075}] [expr {$y + 0.165}]
+        rect poly [expr {$x - 0.075}] 1.24 [expr {$x + 0.075}] [expr {$y + 0.165}]
     } else {
-        paint_box poly [expr {$x - 0.075}] [expr {$y - 0.165}] [expr {$x + 0.075}] [expr {$height - 1.24}]
+        rect poly [expr {$x - 0.075}] [expr {$y - 0.165}] [expr {$x + 0.075}] [expr {$height - 1.24}]
     }
-    paint_box poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    paint_box pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    paint_box li [expr {$x - 0.085}] [expr {$y - 0.17}] [expr {$x + 0.085}] [expr {$y + 0.17}]
-    paint_box mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.17}] [expr {$x + 0.085}] [expr {$y + 0.17}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # li node in the middle of the row up to metal2
@@ -749,7 +729,7 @@ proc decoder::select_line {x} {
     variable middle_m1
     lassign $middle_m1 y0 y1
     set bottom [expr {$row eq "B" ? $y0 : $height - $y1}]
-    paint_box metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $height
+    rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $height
 }
 
 proc decoder::contact_column {layer x yrange} {
@@ -888,19 +868,19 @@ proc draw_decoder {} {
         decoder::ptap [expr {$x + 1.015}]
         set y_in [decoder::track_y "r2\[$bit\]"]
         set y_out [decoder::track_y "r2_bar$bit"]
-        decoder::paint_box metal1 0 [expr {$y_in - 0.13}] $track_end [expr {$y_in + 0.13}]
-        decoder::paint_box metal1 [expr {$x - 0.2}] [expr {$y_out - 0.13}] $track_end [expr {$y_out + 0.13}]
-        decoder::paint_box via1 0.17 [expr {$y_in - 0.13}] 0.43 [expr {$y_in + 0.13}]
+        rect metal1 0 [expr {$y_in - 0.13}] $track_end [expr {$y_in + 0.13}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y_out - 0.13}] $track_end [expr {$y_out + 0.13}]
+        rect via1 0.17 [expr {$y_in - 0.13}] 0.43 [expr {$y_in + 0.13}]
         set pad [list metal2 0 [expr {$y_in - 0.3}] 0.6 [expr {$y_in + 0.3}]]
-        decoder::paint_box {*}$pad
+        rect {*}$pad
         dict set pins "r2\[$bit\]" [list $pad]
 
         # output up or down to its track
-        decoder::paint_box via1 [expr {$x - 0.13}] [expr {$y_out - 0.13}] [expr {$x + 0.13}] [expr {$y_out + 0.13}]
+        rect via1 [expr {$x - 0.13}] [expr {$y_out - 0.13}] [expr {$x + 0.13}] [expr {$y_out + 0.13}]
         if {$decoder::row eq "B"} {
-            decoder::paint_box metal2 [expr {$x - 0.15}] 1.95 [expr {$x + 0.15}] [expr {$y_out + 0.16}]
+            rect metal2 [expr {$x - 0.15}] 1.95 [expr {$x + 0.15}] [expr {$y_out + 0.16}]
         } else {
-            decoder::paint_box metal2 [expr {$x - 0.15}] [expr {$y_out - 0.16}] [expr {$x + 0.15}] [expr {$height - 1.95}]
+            rect metal2 [expr {$x - 0.15}] [expr {$y_out - 0.16}] [expr {$x + 0.15}] [expr {$height - 1.95}]
         }
     }
 
@@ -950,8 +930,8 @@ proc draw_decoder {} {
     set vss_pad [list metal2 $vss_x [expr {$decoder::row_height - 0.48}] [expr {$vss_x + 0.6}] \
         [expr {$height - $decoder::row_height + 0.48}]]
     set vdd_pad [list metal2 $vdd_x 0 $width $height]
-    decoder::paint_box {*}$vss_pad
-    decoder::paint_box {*}$vdd_pad
+    rect {*}$vss_pad
+    rect {*}$vdd_pad
     foreach row {A B} {
         set decoder::row $row
         decoder::row_box via1 [expr {$vss_x + 0.05}] [expr {$vss_x + 0.55}] {3.12 3.38}
@@ -968,7 +948,7 @@ proc draw_decoder {} {
             lappend rounded [list $layer [decoder::fmt $x0] [decoder::fmt $y0] [decoder::fmt $x1] [decoder::fmt $y1]]
         }
         dict set pins $name $rounded
-        decoder::paint_box {*}[lindex $rounded 0]
+        rect {*}[lindex $rounded 0]
         label $name FreeSans 0.1um 0 0 0 c [lindex $rounded 0 0]
         port make
     }
@@ -979,11 +959,6 @@ proc draw_decoder {} {
 }
 
 # top-level wiring
-
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
 # every shape drawn at the top level, by net, for the short check before DRC
 set ::drawn {}
@@ -1062,6 +1037,17 @@ proc check_shorts {} {
     return $count
 }
 
+# centre of a part's pin at the top level, from the parts and their places set by the assembly
+proc pin_at {part name index {dx 0} {dy 0} {jog {}}} {
+    global parts at
+    lassign [lindex [dict get $parts $part pins $name] $index] layer x0 y0 x1 y1
+    lassign $at($part) px py
+    set x [expr {$px + ($x0 + $x1) / 2.0 + $dx}]
+    set y [expr {$py + ($y0 + $y1) / 2.0 + $dy}]
+    if {$jog ne {}} { return [list $layer $x $y $jog] }
+    return [list $layer $x $y]
+}
+
 proc place {cell x y} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell
@@ -1073,13 +1059,20 @@ proc port_label {name layer x0 y0 x1 y1} {
     port make
 }
 
-# the feedforward capacitor, 8 x 8 um MIM from VO (top plate) to INN (bottom plate)
-proc draw_feedforward {} {
+# the feedforward capacitor, MIM from VO (top plate) to INN (bottom plate). Its pins are the
+# kit generator's geometry, measured on the cells it draws for 8 and 16 um: from the lower left of
+# the cell the top plate spans x 0.4 to w, y 0.6 to l - 0.2, and the bottom plate's via3 strip
+# lies at x w + 1.44 to w + 1.76, y 0.14 to l + 0.26.
+proc draw_feedforward {side} {
     load kuijk_core_cff
     units microns
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c0 w 8 l 8
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c0 w $side l $side
     select clear
+    set top [list metal4 0.4 0.6 $side [expr {$side - 0.2}]]
+    set bottom [list metal4 [expr {$side + 1.44}] 0.14 [expr {$side + 1.76}] [expr {$side + 0.26}]]
+    return [dict create width [expr {$side + 1.86}] height [expr {$side + 0.4}] \
+        pins [dict create VO [list $top] INN [list $bottom]]]
 }
 
 # A Tcl error stops Magic at its prompt, which make would take for a hang: report and quit.
@@ -1088,7 +1081,7 @@ if {[catch {
     set res [draw_resistor_array]
     set trees [draw_tap_trees]
     set decoder [draw_decoder]
-    draw_feedforward
+    set cff [draw_feedforward 16]
 
     load kuijk_core
     units microns
@@ -1104,12 +1097,14 @@ if {[catch {
     set row_y [expr {$first_track + 9 * 1.2 + 0.7}]
     set pnp_x 6.0
     set res_x 48.0
-    set cff_x 110.0
+    # the capacitor fills the corner right of the trees, under the channel
+    set cff_x [expr {[dict get $trees width] + 3.0}]
+    set cff_y [expr {$first_track - 0.25 - 2.0 - [dict get $cff height]}]
     place kuijk_core_decoder $decoder_x 0
     place kuijk_core_trees 0 $trees_y
     place kuijk_core_pnp $pnp_x $row_y
     place kuijk_core_res $res_x $row_y
-    place kuijk_core_cff $cff_x $row_y
+    place kuijk_core_cff $cff_x $cff_y
 
     # select bus across the gap
     for {set line 0} {$line < 48} {incr line} {
@@ -1122,16 +1117,8 @@ if {[catch {
     set at(res) [list $res_x $row_y]
     set at(trees) [list 0 $trees_y]
     set at(decoder) [list $decoder_x 0]
-    set parts [dict create pnp $pnp res $res trees $trees decoder $decoder]
-    proc pin_at {part name index {dx 0} {dy 0} {jog {}}} {
-        upvar parts parts at at
-        lassign [lindex [dict get $parts $part pins $name] $index] layer x0 y0 x1 y1
-        lassign $at($part) px py
-        set x [expr {$px + ($x0 + $x1) / 2.0 + $dx}]
-        set y [expr {$py + ($y0 + $y1) / 2.0 + $dy}]
-        if {$jog ne {}} { return [list $layer $x $y $jog] }
-        return [list $layer $x $y]
-    }
+    set at(cff) [list $cff_x $cff_y]
+    set parts [dict create pnp $pnp res $res trees $trees decoder $decoder cff $cff]
 
     # The resistor array's tracks run its whole width: each net takes its own x there. The
     # bipolar array's VBE2 and e1 jog out of the way of its VSS riser.
@@ -1146,8 +1133,8 @@ if {[catch {
         r1_bottom [list [pin_at trees r1_bottom 0] [pin_at res r1_bottom 2 [expr {16.0 - $res_mid_x + $res_x}]]] \
         e1 [list [pin_at pnp e1 3 0 0 [expr {$pnp_x + [dict get $pnp width] + 1.1}]] \
                  [pin_at res e1 2 [expr {12.0 - $res_mid_x + $res_x}]]] \
-        VO [list [pin_at res VO 2 [expr {14.0 - $res_mid_x + $res_x}]] [list metal4 [expr {$cff_x + 4.0}] [expr {$row_y + 0.4}]]] \
-        INN [list [pin_at trees INN 0] [list metal4 [expr {$cff_x + 9.6}] [expr {$row_y + 0.06}]]] \
+        VO [list [pin_at res VO 2 [expr {14.0 - $res_mid_x + $res_x}]] [pin_at cff VO 0]] \
+        INN [list [pin_at trees INN 0] [pin_at cff INN 0]] \
         INP [list [pin_at trees INP 0]] \
     ] {
         set trunk($net) [route $net $pins $track]

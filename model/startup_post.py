@@ -13,15 +13,14 @@ from pepvgoref_model import read_printed, read_wrdata, settle_time, startup_figu
 def figures(folder):
     """The bench's figures as (name, text) pairs, from startup_op.txt and startup.txt in folder."""
     point = read_printed(folder / "startup_op.txt", ["tramp_s", "vdd_v", "vref_op_v", "live", "core_branch_ua"])
-    wave = read_wrdata(folder / "startup.txt", ["time", "vref", "vo", "nb", "vdd"])
-    t0 = supply_t0(point["tramp_s"], point["vdd_v"])
     lines = [("vref_final_v", f"{point['vref_op_v']:.6f}")]
-    for name, label in (("nb", "bias_settle_us"), ("vo", "vo_settle_us")):
-        lines.append((label, f"{settle_time(wave['time'], wave[name], t0) * 1e6:.4f}"))
-
-    # a dead or latched operating point is no final value
+    # a dead or latched operating point is no final value, and the deck runs no ramp from it
     if point["live"] != 1.0:
         return lines + [("t_settle_us", "failed")]
+    wave = read_wrdata(folder / "startup.txt", ["time", "vref", "vo", "nb", "vdd"])
+    t0 = supply_t0(point["tramp_s"], point["vdd_v"])
+    for name, label in (("nb", "bias_settle_us"), ("vo", "vo_settle_us")):
+        lines.append((label, f"{settle_time(wave['time'], wave[name], t0) * 1e6:.4f}"))
     start = startup_figures(wave["time"], wave["vref"], point["vref_op_v"], t0)
     return lines + [("vref_end_error_pct", f"{start.end_error_pct:.4g}"),
                     ("vref_overshoot_pct", f"{start.overshoot_pct:.4f}"),

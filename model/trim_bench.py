@@ -61,10 +61,20 @@ def fit_constant_current(temps_c, vbe):
     return fit_vbe(temps_c, vbe, t0_c=ROOM, x=0.0)
 
 
+def deck_commands(path):
+    """A control file's commands, with the files that it includes written in their place."""
+    commands = []
+    for line in (line.strip() for line in path.read_text().splitlines()):
+        if line.lower().startswith(".include "):
+            commands += deck_commands(path.parent / line.split(None, 1)[1])
+        elif line and not line.startswith("*"):
+            commands.append(line)
+    return commands
+
+
 def live_commands(path=ROOT / "benches" / "op_live.spice"):
     """The benches' operating point and live test, as commands for one session."""
-    lines = [line.strip() for line in path.read_text().splitlines()]
-    return ["set dut = xdut.xloops", "set vo = xdut.vo"] + [line for line in lines if line and not line.startswith("*")]
+    return ["set dut = xdut.xloops", "set vo = xdut.vo"] + deck_commands(path)
 
 
 class Chip:

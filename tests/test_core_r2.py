@@ -35,6 +35,7 @@ def run(target, vbe2=0.7, tmp_path=None):
     text = "\n".join([deck[0], standin, *deck[1:]]) + "\n"
     path = tmp_path / "core_r2.sp"
     path.write_text(text)
+    shutil.copy(DECK.parent / "branch_current.spice", tmp_path)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():

@@ -100,3 +100,13 @@ def test_only_the_pins_are_read():
     trim(chip, VGO, BITS)
     assert chip.readings > 0
     assert not [name for name in dir(chip) if name in ("vnl", "vbe2", "vbe3")]
+
+
+def test_later_passes_step_out_from_the_last_picks():
+    # the ideal part settles in two passes; searching the whole range again in the second
+    # would take 61 readings, stepping out from the first pass's picks takes 47
+    chip = StandInChip(ideal={"r2": 60, "r4": 120, "r5": 14})
+    result = trim(chip, VGO, BITS)
+    assert result.passes == 2
+    assert result.codes == {"r2": 60, "r4": 120, "r5": 14}
+    assert chip.readings == 47

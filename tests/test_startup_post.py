@@ -47,6 +47,19 @@ def test_a_dead_operating_point_gives_no_figure(tmp_path):
     assert dict(figures(folder(tmp_path, live=0)))["t_settle_us"] == "failed"
 
 
+def test_no_ramp_is_read_from_a_dead_operating_point(tmp_path):
+    path = folder(tmp_path, live=0)
+    (path / "startup.txt").unlink()
+    assert dict(figures(path))["t_settle_us"] == "failed"
+
+
+def test_a_live_point_without_its_ramp_fails(tmp_path):
+    path = folder(tmp_path)
+    (path / "startup.txt").unlink()
+    with pytest.raises(ValueError, match="does not exist"):
+        figures(path)
+
+
 def test_a_plateau_is_not_final(tmp_path):
     with pytest.raises(ValueError, match="from the operating point"):
         figures(folder(tmp_path, vref=[0.0, 0.0, 0.9, 0.9, 0.9]))

@@ -164,3 +164,55 @@ def test_search_rejects_non_monotonic_measure():
 def test_search_garbled_input_raises(measure, target, bits):
     with pytest.raises(ValueError):
         search_code(measure, target, bits)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_search_from_every_start_matches_the_full_sweep(falling):
+    values = [2.4 - value for value in SWEEP] if falling else SWEEP
+    sweep = dict(enumerate(values))
+    targets = [1.0, min(values), 1.1512, 1.1603, 1.185, 1.2, values[9], 1.2218, 1.249, max(values), 1.3]
+    for start in range(16):
+        for target in targets:
+            assert search_code(Counter(values), target, 4, start=start) == pick_code(sweep, target)
+
+
+def test_search_from_the_answer_costs_three_calls():
+    values = [1.0 + 1e-3 * code + 1e-7 * code**2 for code in range(128)]
+    for answer in (1, 40, 63, 64, 100, 126):
+        measure = Counter(values)
+        assert search_code(measure, values[answer] + 1e-5, 7, start=answer).code == answer
+        assert measure.calls == 3
+        # one code off: the stride of one still brackets it
+        measure = Counter(values)
+        assert search_code(measure, values[answer] + 1e-5, 7, start=answer + 1).code == answer
+        assert measure.calls <= 4
+
+
+def test_search_from_far_away_stays_within_twice_the_bisection():
+    values = [1.0 + 1e-3 * code + 1e-7 * code**2 for code in range(128)]
+    for start, answer in ((0, 127), (127, 0), (10, 90), (90, 10)):
+        measure = Counter(values)
+        assert search_code(measure, values[answer], 7, start=start).code == answer
+        assert measure.calls <= 2 * (7 + 3)
+
+
+def test_search_from_a_start_reports_its_rail():
+    assert search_code(Counter(SWEEP), 1.0, 4, start=9).pinned == "low"
+    assert search_code(Counter(SWEEP), 1.3, 4, start=3).pinned == "high"
+    falling = [2.4 - value for value in SWEEP]
+    assert search_code(Counter(falling), 1.3, 4, start=9) == pick_code(dict(enumerate(falling)), 1.3)
+    assert search_code(Counter(falling), 1.3, 4, start=9).pinned == "low"
+
+
+@pytest.mark.parametrize("start", [-1, 16, 2.0, True, "3"])
+def test_search_rejects_a_start_outside_the_codes(start):
+    with pytest.raises(ValueError):
+        search_code(Counter(SWEEP), 1.2, 4, start=start)
+
+
+def test_search_from_a_start_rejects_a_non_monotonic_measure():
+    # the start's upper neighbour dips, so the search reads a fall there and a rise below
+    values = list(SWEEP)
+    values[5] = values[3]
+    with pytest.raises(ValueError, match="not monotonic"):
+        search_code(Counter(values), 1.2, 4, start=4)

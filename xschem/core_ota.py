@@ -38,8 +38,8 @@ column(0, "local bias", [
 # The tail runs at a tenth of the NB unit's density, so its vdsat stays near 85 mV at ff, 125 C
 # and the input range reaches VBE2 = 0.54 V there with 70 mV to spare.
 column(400, "input pair, tail and cascodes", [
-    (NLVT, "Minp", "xp", "INP", "tail", "VSS", 80, 2, "area for offset, noise; short for a low VGS"),
-    (NLVT, "Minn", "xn", "INN", "tail", "VSS", 80, 2, "matches Minp"),
+    (NLVT, "Minp", "xp", "INP", "tail", "VSS", 320, 2, "area: offset times 11.5 in r2 range"),
+    (NLVT, "Minn", "xn", "INN", "tail", "VSS", 320, 2, "matches Minp"),
     (N, "Mtail", "tail", "ntail", "VSS", "VSS", 10, 2, "copy of Mnt, 1 uA"),
     (N, "Mtail1", "tail", "ntail", "VSS", "VSS", 10, 2, "part of the tail"),
     (N, "Mtail2", "tail", "ntail", "VSS", "VSS", 10, 2, "part of the tail"),
@@ -62,7 +62,7 @@ sheet.device("cap_mim_m3_1", "Cvcasc", ["vcasc", "VSS"], 0, 840, "W=11 L=11 MF=1
              note="0.25 pF, slow cascode start")
 sheet.text("The cascodes must turn on slowly. Fast, they drew the charge of Cc out of gate2 at power-up and\n"
            "Mout pushed VO towards the rail.", 0, 960, 0.2)
-sheet.device("cap_mim_m3_1", "Cinp", ["INP", "VSS"], 400, 1000, "W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X",
+sheet.device("cap_mim_m3_1", "Cinp", ["INP", "VSS"], 400, 1000, "W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X",
              note="matches CFF at INN")
 sheet.text("At -40 C the switch trees put megohms in front of both inputs. Cinp gives INP the same time\n"
            "constant as INN with CFF, so a fast rise of VO does not leave INP ahead of INN.", 400, 1100, 0.2)

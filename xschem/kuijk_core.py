@@ -103,8 +103,8 @@ tree(["VBE2"] * TAPS, "INP", "match", 1200, 2900)
 
 # feedforward from VO to INN: above the tree's pole the loop is closed by this divider
 # with the pair's gate capacitance, so the switch resistance at -40 C costs no phase
-sheet.device("cap_mim_m3_1", "CFF", ["VO", "INN"], 1200, 3900, "W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X",
-             note="0.13 pF, a fifth of the pair's gate")
+sheet.device("cap_mim_m3_1", "CFF", ["VO", "INN"], 1200, 3900, "W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X",
+             note="0.52 pF, a fifth of the pair's gate")
 
 here = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent)
 sheet.write(here / "kuijk_core.sch")

@@ -61,8 +61,8 @@ def switch(name, gate, top, bottom, units, x, y, note=""):
 
 # input pair, each in its own p-well with body at source
 column(400, "input pair, each in its own p-well (deep n-well) with body at source")
-sheet.mos("nfet_01v8_lvt", "M1", "d1", "VP", "s1", "s1", 400, 0, 40, 2, note="weak inversion, same density as cell diode")
-sheet.mos("nfet_01v8_lvt", "M2", "d2", "VM", "s2", "s2", 400, 120, 40, 2, note="matched to M1")
+sheet.mos("nfet_01v8_lvt", "M1", "d1", "VP", "s1", "s1", 400, 0, 80, 4, note="cell diode density; area for offset")
+sheet.mos("nfet_01v8_lvt", "M2", "d2", "VM", "s2", "s2", 400, 120, 80, 4, note="matched to M1")
 
 column(800, "tails")
 sheet.mos("nfet_01v8_lvt", "MT1", "s1", "nc", "VSS", "VSS", 800, 0, 40, 2, note="2x cell diode")

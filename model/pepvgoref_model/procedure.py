@@ -74,10 +74,13 @@ def trim(chip, vgo, bits, room=ROOM, hot=HOT, max_passes=MAX_PASSES, table_point
     while True:
         passes += 1
         before = (codes["r5"], codes["r2"])
+        # the first pass searches the whole range, later ones step out from the last picks
+        r5_start, r2_start = (None, None) if passes == 1 else before
         null = reading("r5", room, lambda: chip.atb(SELECT_VBE3) - chip.atb(SELECT_VBE2))
-        r5 = _inside(search_code(null, 0.0, bits["r5"]), "r5", bits["r5"])
+        r5 = _inside(search_code(null, 0.0, bits["r5"], start=r5_start), "r5", bits["r5"])
         set_code("r5", r5.code)
-        r2 = _inside(search_code(reading("r2", room, chip.vref), target, bits["r2"]), "r2", bits["r2"])
+        r2 = _inside(search_code(reading("r2", room, chip.vref), target, bits["r2"], start=r2_start),
+                     "r2", bits["r2"])
         set_code("r2", r2.code)
         if (r5.code, r2.code) == before:
             break

@@ -64,8 +64,10 @@ def pick_code(values_by_code, target):
     return _pick(codes[index], values[index], goal, below, above, pinned)
 
 
-def search_code(measure, target, bits, rising=None):
-    """Bisection for the code nearest target over 0 .. 2**bits - 1, at most bits + 3 calls."""
+def search_code(measure, target, bits, rising=None, start=None):
+    """Bisection for the code nearest target over 0 .. 2**bits - 1, at most bits + 3 calls. From a
+    start code the search first steps outwards, doubling its stride, until it holds the target
+    between two codes: a pick one or two codes from start then costs three to five calls."""
     if not callable(measure):
         raise ValueError("measure is not callable")
     goal = scalar("target", target)
@@ -74,6 +76,9 @@ def search_code(measure, target, bits, rising=None):
     if rising is not None and not isinstance(rising, bool):
         raise ValueError("rising must be True, False or None")
     top = 2 ** int(bits) - 1
+    if start is not None and (isinstance(start, bool) or not isinstance(start, numbers.Integral)
+                              or not 0 <= start <= top):
+        raise ValueError(f"start must be a code from 0 to {top}, got {start!r}")
 
     measured = {}
 
@@ -82,31 +87,51 @@ def search_code(measure, target, bits, rising=None):
             measured[code] = scalar(f"measure({code})", measure(code))
         return measured[code]
 
-    # direction from the end codes
-    if value(0) == value(top):
-        raise ValueError("measure gives the same value at both end codes")
-    found_rising = value(top) > value(0)
+    # direction from the end codes, or from start and its upper neighbour
+    first, second = (0, top) if start is None else (start, start + 1) if start < top else (start - 1, start)
+    if value(first) == value(second):
+        raise ValueError(f"measure gives the same value at codes {first} and {second}")
+    found_rising = value(second) > value(first)
     if rising is not None and rising != found_rising:
         raise ValueError(f"measure {'rises' if found_rising else 'falls'} with code, against rising={rising}")
 
-    # Search on the signed value so that the loop below always sees a rising measure.
+    # Search on the signed value so that the loops below always see a rising measure.
     sign = 1.0 if found_rising else -1.0
 
     def signed(code):
         return sign * value(code)
 
     signed_goal = sign * goal
+
+    # codes lower and upper with signed(lower) <= goal < signed(upper), or a rail
+    if start is None:
+        lower, upper = 0, top
+    elif signed(start) <= signed_goal:
+        lower, stride = start, 1
+        while True:
+            upper = min(start + stride, top)
+            if signed(upper) > signed_goal or upper == top:
+                break
+            lower, stride = upper, 2 * stride
+    else:
+        upper, stride = start, 1
+        while True:
+            lower = max(start - stride, 0)
+            if signed(lower) <= signed_goal or lower == 0:
+                break
+            upper, stride = lower, 2 * stride
+
+    # The strides stop short of the target only at a rail.
     pinned = ""
-    if signed_goal <= signed(0):
-        code = 0
-        if signed_goal < signed(0):
+    if signed_goal < signed(lower) or (start is None and signed_goal == signed(lower)):
+        code = lower
+        if signed_goal < signed(lower):
             pinned = "low"
-    elif signed_goal >= signed(top):
-        code = top
-        if signed_goal > signed(top):
+    elif signed_goal >= signed(upper):
+        code = upper
+        if signed_goal > signed(upper):
             pinned = "high"
     else:
-        lower, upper = 0, top
         while upper - lower > 1:
             middle = (lower + upper) // 2
             if not signed(lower) < signed(middle) < signed(upper):

@@ -33,9 +33,9 @@ there.
 
 | Cell | Function |
 |---|---|
-| kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces. Two levels of lvt transmission gates take the r2 tap to INN: r2[3:0] picks a tap in each group of 16 and r2[6:4] picks the group, decoded by NAND gates in the cell. INP reaches VBE2 through a copy of the same gates, so both inputs see the same switches and the same leakage. A 0.13 pF capacitor from VO to INN closes the loop above the trees' pole. |
-| core_ota | Two-stage OTA, nfet_01v8_lvt pair (W 80, L 2) with lvt cascodes on a tail of 4 uA at a tenth of the NB unit's current density, lvt PMOS output stage driving VO. It is compensated through the cascode (current-buffer), so the output PMOS's gate follows VDD above the dominant pole. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal, and it pulls the output gate only down to a reference, which limits the kick's current to about 10 uA. |
-| summer | Degenerated lvt pair feeding a weak-inversion PMOS mirror with cascodes on both sides; its diode side is split in two halves so that the cascodes keep their headroom at fast, 125 C and 1.62 V. Its output current flows into VREF through R4 from VO. r4[7:0] trims R3 through a graded ladder. The tails copy an n-cell with a start-up switch that pulls one NB unit from it until the cell's own copy outruns it; the PMOS cascode bias runs from NB, so it is up before the tails. |
+| kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces. Two levels of lvt transmission gates take the r2 tap to INN: r2[3:0] picks a tap in each group of 16 and r2[6:4] picks the group, decoded by NAND gates in the cell. INP reaches VBE2 through a copy of the same gates, so both inputs see the same switches and the same leakage. A 0.52 pF capacitor from VO to INN closes the loop above the trees' pole. |
+| core_ota | Two-stage OTA, nfet_01v8_lvt pair (W 320, L 2, sized for its offset against r2's range) with lvt cascodes on a tail of 4 uA at a tenth of the NB unit's current density, lvt PMOS output stage driving VO. It is compensated through the cascode (current-buffer), so the output PMOS's gate follows VDD above the dominant pole. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal, and it pulls the output gate only down to a reference, which limits the kick's current to about 10 uA. |
+| summer | Degenerated lvt pair (W 80, L 4) feeding a weak-inversion PMOS mirror with cascodes on both sides; its diode side is split in two halves so that the cascodes keep their headroom at fast, 125 C and 1.62 V. Its output current flows into VREF through R4 from VO. r4[7:0] trims R3 through a graded ladder. The tails copy an n-cell with a start-up switch that pulls one NB unit from it until the cell's own copy outruns it; the PMOS cascode bias runs from NB, so it is up before the tails. |
 | bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device, with a cascoded M = 1 mirror for I3 whose two drains sit alike. Its compensation capacitor runs from the pass gate to VDD. r5[4:0] trims R5 at its foot. While a 1/16 copy of the pass current shows I3 below about half its value, four NB units help the OTA pull the pass gate, so VBE3 is up before the summer amplifies VBE2 - VBE3. |
 | bias | Weak-inversion beta multiplier on res_high_po with its start-up; NB is the gate line of the NMOS unit (W 2, L 4, 1 uA at tt, 27 C), SU the tail current of the kick's sense pair. |
 | atb_mux | Three matched transmission gates (nfet_01v8 W 2 L 1, pfet_01v8 W 5 L 0.15) from VBE2, VBE3 and VO to ATB, with their decode. Each node sees exactly one gate, selected or not, so VBE2 and VBE3 carry the same load. atb_sel = 0 opens every gate and holds ATB at VSS through a weak NMOS. No static current. |
@@ -90,7 +90,7 @@ other five cells are not drawn and are simulated from their schematics.
 | resistor array | 39 strips of res_high_po W 1, L 20 in one guard ring, mirrored about the middle R2a unit, end dummies, series links on metal2 tracks above and below | 58.9 x 34.7 |
 | tap string and trees | 8 rows: string row (16 units W 2, L 1 sharing heads, 3 um pitch), tree leaves, an n-well with both trees' PMOS, match leaves; group gates at the right | 79.0 x 111.6 |
 | decoder | 7 input inverters, 16 NAND4 and 8 NAND3 with their inverters in two mirrored rows, outputs on a 1 um metal2 bus into the trees | 58.6 x 12.8 |
-| feedforward capacitor | cap_mim_m3_1, 8 x 8 um, VO on the top plate | 9.9 x 8.4 |
+| feedforward capacitor | cap_mim_m3_1, 16 x 16 um, VO on the top plate, in the corner right of the trees below the channel | 17.9 x 16.4 |
 
 The parts are joined by metal4 risers onto metal3 trunks in a channel between the trees and the
 analog row, and the script checks the routed shapes of different nets for spacing before it

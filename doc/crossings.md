@@ -5,162 +5,162 @@ generator, not this file.
 
 | Bench | Run | State | Figures |
 |---|---|---|---|
-| dcop | ff_1v98_125 | live | vref_v 1.12076, vref_line_mv 0.861357, tail_margin_mv 113.242 |
-| dcop | ff_1v98_125_vdd_1.55 | live | vref_v 1.11961, vref_line_mv 0.288643, tail_margin_mv 114.861 |
-| dcop | ff_1v98_125_vdd_1.62 | live | vref_v 1.1199, vref_line_mv 0.00135717, tail_margin_mv 114.587 |
-| dcop | ff_1v98_125_vdd_1.98 | live | vref_v 1.12076, vref_line_mv 0.861357, tail_margin_mv 113.242 |
-| dcop | ff_rhigh_1v62_125 | live | vref_v 1.12056, vref_line_mv 0.00482846, tail_margin_mv 132.619 |
-| dcop | ff_rhigh_1v62_125_vdd_1.55 | live | vref_v 1.12031, vref_line_mv 0.254828, tail_margin_mv 132.895 |
-| dcop | ff_rhigh_1v62_125_vdd_1.62 | live | vref_v 1.12056, vref_line_mv 0.00482846, tail_margin_mv 132.619 |
-| dcop | ff_rhigh_1v62_125_vdd_1.98 | live | vref_v 1.12141, vref_line_mv 0.845172, tail_margin_mv 131.251 |
-| dcop | ff_rhigh_1v62_m40 | live | vref_v 1.10814, vref_line_mv 0.00368071, tail_margin_mv 314.086 |
-| dcop | ff_rhigh_1v62_m40_vdd_1.55 | live | vref_v 1.10811, vref_line_mv 0.0336807, tail_margin_mv 314.371 |
-| dcop | ff_rhigh_1v62_m40_vdd_1.62 | live | vref_v 1.10814, vref_line_mv 0.00368071, tail_margin_mv 314.086 |
-| dcop | ff_rhigh_1v62_m40_vdd_1.98 | live | vref_v 1.1084, vref_line_mv 0.256319, tail_margin_mv 312.653 |
-| dcop | ff_rlow_1v62_125 | live | vref_v 1.1199, vref_line_mv 0.00135717, tail_margin_mv 114.587 |
-| dcop | ff_rlow_1v62_125_vdd_1.55 | live | vref_v 1.11961, vref_line_mv 0.288643, tail_margin_mv 114.861 |
-| dcop | ff_rlow_1v62_125_vdd_1.62 | live | vref_v 1.1199, vref_line_mv 0.00135717, tail_margin_mv 114.587 |
-| dcop | ff_rlow_1v62_125_vdd_1.98 | live | vref_v 1.12076, vref_line_mv 0.861357, tail_margin_mv 113.242 |
-| dcop | fs_rlow_1v62_125 | live | vref_v 1.12954, vref_line_mv 0.00283817, tail_margin_mv 75.5541 |
-| dcop | fs_rlow_1v62_125_vdd_1.55 | live | vref_v 1.12921, vref_line_mv 0.332838, tail_margin_mv 75.8199 |
-| dcop | fs_rlow_1v62_125_vdd_1.62 | live | vref_v 1.12954, vref_line_mv 0.00283817, tail_margin_mv 75.5541 |
-| dcop | fs_rlow_1v62_125_vdd_1.98 | live | vref_v 1.13046, vref_line_mv 0.917162, tail_margin_mv 74.2517 |
-| dcop | sf_rlow_1v62_125 | live | vref_v 1.11625, vref_line_mv 0.00428751, tail_margin_mv 120.561 |
-| dcop | sf_rlow_1v62_125_vdd_1.55 | live | vref_v 1.116, vref_line_mv 0.254288, tail_margin_mv 120.858 |
-| dcop | sf_rlow_1v62_125_vdd_1.62 | live | vref_v 1.11625, vref_line_mv 0.00428751, tail_margin_mv 120.561 |
-| dcop | sf_rlow_1v62_125_vdd_1.98 | live | vref_v 1.11708, vref_line_mv 0.825712, tail_margin_mv 119.112 |
-| dcop | ss_1v62_m40 | live | vref_v 1.11211, vref_line_mv 0.00219415, tail_margin_mv 282.324 |
-| dcop | ss_1v62_m40_vdd_1.55 | live | vref_v 1.11214, vref_line_mv 0.0278058, tail_margin_mv 282.632 |
-| dcop | ss_1v62_m40_vdd_1.62 | live | vref_v 1.11211, vref_line_mv 0.00219415, tail_margin_mv 282.324 |
-| dcop | ss_1v62_m40_vdd_1.98 | live | vref_v 1.11216, vref_line_mv 0.0478058, tail_margin_mv 280.785 |
-| dcop | ss_rhigh_1v55_m40 | live | vref_v 1.11214, vref_line_mv 0.0278058, tail_margin_mv 282.632 |
-| dcop | ss_rhigh_1v55_m40_vdd_1.55 | live | vref_v 1.11214, vref_line_mv 0.0278058, tail_margin_mv 282.632 |
-| dcop | ss_rhigh_1v55_m40_vdd_1.62 | live | vref_v 1.11211, vref_line_mv 0.00219415, tail_margin_mv 282.324 |
-| dcop | ss_rhigh_1v55_m40_vdd_1.98 | live | vref_v 1.11216, vref_line_mv 0.0478058, tail_margin_mv 280.785 |
-| dcop | ss_rhigh_1v62_125 | live | vref_v 1.11949, vref_line_mv 0.00411701, tail_margin_mv 100.923 |
-| dcop | ss_rhigh_1v62_125_vdd_1.55 | live | vref_v 1.11925, vref_line_mv 0.244117, tail_margin_mv 101.217 |
-| dcop | ss_rhigh_1v62_125_vdd_1.62 | live | vref_v 1.11949, vref_line_mv 0.00411701, tail_margin_mv 100.923 |
-| dcop | ss_rhigh_1v62_125_vdd_1.98 | live | vref_v 1.12031, vref_line_mv 0.815883, tail_margin_mv 99.4739 |
-| dcop | ss_rlow_1v62_125 | live | vref_v 1.11956, vref_line_mv 0.00341031, tail_margin_mv 82.6735 |
-| dcop | ss_rlow_1v62_125_vdd_1.55 | live | vref_v 1.11929, vref_line_mv 0.26659, tail_margin_mv 82.9659 |
-| dcop | ss_rlow_1v62_125_vdd_1.62 | live | vref_v 1.11956, vref_line_mv 0.00341031, tail_margin_mv 82.6735 |
-| dcop | ss_rlow_1v62_125_vdd_1.98 | live | vref_v 1.12039, vref_line_mv 0.83341, tail_margin_mv 81.2523 |
-| dcop | ss_rlow_1v62_m40 | live | vref_v 1.11216, vref_line_mv 0.00281075, tail_margin_mv 270.821 |
-| dcop | ss_rlow_1v62_m40_vdd_1.55 | live | vref_v 1.1122, vref_line_mv 0.0371893, tail_margin_mv 271.119 |
-| dcop | ss_rlow_1v62_m40_vdd_1.62 | live | vref_v 1.11216, vref_line_mv 0.00281075, tail_margin_mv 270.821 |
-| dcop | ss_rlow_1v62_m40_vdd_1.98 | live | vref_v 1.11218, vref_line_mv 0.0171893, tail_margin_mv 269.329 |
-| dcop | tt | live | vref_v 1.11236, vref_line_mv 0.207818, tail_margin_mv 223.247 |
-| dcop | tt_vdd_1.55 | live | vref_v 1.11205, vref_line_mv 0.102182, tail_margin_mv 224.24 |
-| dcop | tt_vdd_1.62 | live | vref_v 1.11215, vref_line_mv 0.00218212, tail_margin_mv 223.958 |
-| dcop | tt_vdd_1.98 | live | vref_v 1.11254, vref_line_mv 0.387818, tail_margin_mv 222.553 |
-| psrr | ff_1v98_125 | live | psrr_dc_db 54.1699, psrr_100k_db 36.7431 |
-| psrr | ff_1v98_125_vdd_1.62 | live | psrr_dc_db 49.4972, psrr_100k_db 37.2303 |
-| psrr | ff_rhigh_1v62_125 | live | psrr_dc_db 50.1157, psrr_100k_db 32.691 |
-| psrr | ff_rhigh_1v62_125_vdd_1.62 | live | psrr_dc_db 50.1157, psrr_100k_db 32.691 |
-| psrr | ff_rhigh_1v62_m40 | live | psrr_dc_db 64.7238, psrr_100k_db 31.8056 |
-| psrr | ff_rhigh_1v62_m40_vdd_1.62 | live | psrr_dc_db 64.7238, psrr_100k_db 31.8056 |
-| psrr | ff_rlow_1v62_125 | live | psrr_dc_db 49.4972, psrr_100k_db 37.2303 |
-| psrr | ff_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 49.4972, psrr_100k_db 37.2303 |
-| psrr | fs_rlow_1v62_125 | live | psrr_dc_db 48.5934, psrr_100k_db 36.9616 |
-| psrr | fs_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 48.5934, psrr_100k_db 36.9616 |
-| psrr | sf_rlow_1v62_125 | live | psrr_dc_db 50.243, psrr_100k_db 39.6241 |
-| psrr | sf_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 50.243, psrr_100k_db 39.6241 |
-| psrr | ss_1v62_m40 | live | psrr_dc_db 74.0632, psrr_100k_db 32.3403 |
-| psrr | ss_1v62_m40_vdd_1.62 | live | psrr_dc_db 74.0632, psrr_100k_db 32.3403 |
-| psrr | ss_rhigh_1v55_m40 | live | psrr_dc_db 66.0147, psrr_100k_db 32.3285 |
-| psrr | ss_rhigh_1v55_m40_vdd_1.62 | live | psrr_dc_db 74.0632, psrr_100k_db 32.3403 |
-| psrr | ss_rhigh_1v62_125 | live | psrr_dc_db 50.5464, psrr_100k_db 34.8156 |
-| psrr | ss_rhigh_1v62_125_vdd_1.62 | live | psrr_dc_db 50.5464, psrr_100k_db 34.8156 |
-| psrr | ss_rlow_1v62_125 | live | psrr_dc_db 49.9169, psrr_100k_db 40.2499 |
-| psrr | ss_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 49.9169, psrr_100k_db 40.2499 |
-| psrr | ss_rlow_1v62_m40 | live | psrr_dc_db 68.6521, psrr_100k_db 36.3111 |
-| psrr | ss_rlow_1v62_m40_vdd_1.62 | live | psrr_dc_db 68.6521, psrr_100k_db 36.3111 |
-| psrr | tt | live | psrr_dc_db 59.4958, psrr_100k_db 35.1676 |
-| psrr | tt_vdd_1.62 | live | psrr_dc_db 57.6767, psrr_100k_db 35.2936 |
-| pm_core | ff_1v98_125 | live | pm_deg 62.3673 |
-| pm_core | ff_rhigh_1v62_125 | live | pm_deg 69.6867 |
-| pm_core | ff_rhigh_1v62_m40 | live | pm_deg 73.0396 |
-| pm_core | ff_rlow_1v62_125 | live | pm_deg 62.5205 |
-| pm_core | fs_rlow_1v62_125 | live | pm_deg 62.3363 |
-| pm_core | sf_rlow_1v62_125 | live | pm_deg 64.1688 |
-| pm_core | ss_1v62_m40 | live | pm_deg 78.1076 |
-| pm_core | ss_rhigh_1v55_m40 | live | pm_deg 78.1619 |
-| pm_core | ss_rhigh_1v62_125 | live | pm_deg 71.4166 |
-| pm_core | ss_rlow_1v62_125 | live | pm_deg 63.7925 |
-| pm_core | ss_rlow_1v62_m40 | live | pm_deg 70.4093 |
-| pm_core | tt | live | pm_deg 68.112 |
-| pm_boot | ff_1v98_125 | live | pm_deg 64.9264 |
-| pm_boot | ff_rhigh_1v62_125 | live | pm_deg 64.7338 |
-| pm_boot | ff_rhigh_1v62_m40 | live | pm_deg 65.5837 |
-| pm_boot | ff_rlow_1v62_125 | live | pm_deg 64.5862 |
-| pm_boot | fs_rlow_1v62_125 | live | pm_deg 65.21 |
-| pm_boot | sf_rlow_1v62_125 | live | pm_deg 65.0323 |
-| pm_boot | ss_1v62_m40 | live | pm_deg 65.8153 |
-| pm_boot | ss_rhigh_1v55_m40 | live | pm_deg 65.8131 |
-| pm_boot | ss_rhigh_1v62_125 | live | pm_deg 65.426 |
-| pm_boot | ss_rlow_1v62_125 | live | pm_deg 65.3784 |
-| pm_boot | ss_rlow_1v62_m40 | live | pm_deg 65.7987 |
-| pm_boot | tt | live | pm_deg 65.5971 |
-| startup | ff_1v98_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.1074 |
-| startup | ff_1v98_125_temp_-40_tramp_1e-06 | live | t_settle_us 4.5946, vref_overshoot_pct 0 |
-| startup | ff_1v98_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0347 |
-| startup | ff_1v98_125_temp_125_tramp_1e-06 | live | t_settle_us 3.951, vref_overshoot_pct 0.0003 |
-| startup | ff_rhigh_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.8691 |
-| startup | ff_rhigh_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 6.0204, vref_overshoot_pct 0.0001 |
-| startup | ff_rhigh_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0408 |
-| startup | ff_rhigh_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 5.0191, vref_overshoot_pct 0.0001 |
-| startup | ff_rhigh_1v62_m40_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.8691 |
-| startup | ff_rhigh_1v62_m40_temp_-40_tramp_1e-06 | live | t_settle_us 6.0204, vref_overshoot_pct 0.0001 |
-| startup | ff_rhigh_1v62_m40_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0408 |
-| startup | ff_rhigh_1v62_m40_temp_125_tramp_1e-06 | live | t_settle_us 5.0191, vref_overshoot_pct 0.0001 |
-| startup | ff_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.035 |
-| startup | ff_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 4.8065, vref_overshoot_pct 0 |
-| startup | ff_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0261 |
-| startup | ff_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.0896, vref_overshoot_pct 0.0001 |
-| startup | fs_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0533 |
-| startup | fs_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 4.8199, vref_overshoot_pct 0.0001 |
-| startup | fs_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0258 |
-| startup | fs_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.1691, vref_overshoot_pct 0.0001 |
-| startup | sf_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.3403 |
-| startup | sf_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 8.379, vref_overshoot_pct 2.2941 |
-| startup | sf_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0184 |
-| startup | sf_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.6561, vref_overshoot_pct 0.0003 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 2.0816 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06 | live | t_settle_us 7.993, vref_overshoot_pct 3.8557 |
-| startup | ss_1v62_m40_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0275 |
-| startup | ss_1v62_m40_temp_125_tramp_1e-06 | live | t_settle_us 5.7824, vref_overshoot_pct 0 |
+| dcop | ff_1v98_125 | live | vref_v 1.12136, vref_line_mv 0.843145, tail_margin_mv 167.522 |
+| dcop | ff_1v98_125_vdd_1.55 | live | vref_v 1.12023, vref_line_mv 0.286855, tail_margin_mv 169.061 |
+| dcop | ff_1v98_125_vdd_1.62 | live | vref_v 1.12052, vref_line_mv 0.00314478, tail_margin_mv 168.8 |
+| dcop | ff_1v98_125_vdd_1.98 | live | vref_v 1.12136, vref_line_mv 0.843145, tail_margin_mv 167.522 |
+| dcop | ff_rhigh_1v62_125 | live | vref_v 1.1212, vref_line_mv 0.00338367, tail_margin_mv 186.058 |
+| dcop | ff_rhigh_1v62_125_vdd_1.55 | live | vref_v 1.12094, vref_line_mv 0.263384, tail_margin_mv 186.317 |
+| dcop | ff_rhigh_1v62_125_vdd_1.62 | live | vref_v 1.1212, vref_line_mv 0.00338367, tail_margin_mv 186.058 |
+| dcop | ff_rhigh_1v62_125_vdd_1.98 | live | vref_v 1.12204, vref_line_mv 0.836616, tail_margin_mv 184.767 |
+| dcop | ff_rhigh_1v62_m40 | live | vref_v 1.10817, vref_line_mv 0.00470959, tail_margin_mv 349.631 |
+| dcop | ff_rhigh_1v62_m40_vdd_1.55 | live | vref_v 1.10814, vref_line_mv 0.0347096, tail_margin_mv 349.887 |
+| dcop | ff_rhigh_1v62_m40_vdd_1.62 | live | vref_v 1.10817, vref_line_mv 0.00470959, tail_margin_mv 349.631 |
+| dcop | ff_rhigh_1v62_m40_vdd_1.98 | live | vref_v 1.10841, vref_line_mv 0.23529, tail_margin_mv 348.34 |
+| dcop | ff_rlow_1v62_125 | live | vref_v 1.12052, vref_line_mv 0.00314478, tail_margin_mv 168.8 |
+| dcop | ff_rlow_1v62_125_vdd_1.55 | live | vref_v 1.12023, vref_line_mv 0.286855, tail_margin_mv 169.061 |
+| dcop | ff_rlow_1v62_125_vdd_1.62 | live | vref_v 1.12052, vref_line_mv 0.00314478, tail_margin_mv 168.8 |
+| dcop | ff_rlow_1v62_125_vdd_1.98 | live | vref_v 1.12136, vref_line_mv 0.843145, tail_margin_mv 167.522 |
+| dcop | fs_rlow_1v62_125 | live | vref_v 1.13017, vref_line_mv 0.00265289, tail_margin_mv 129.779 |
+| dcop | fs_rlow_1v62_125_vdd_1.55 | live | vref_v 1.12983, vref_line_mv 0.337347, tail_margin_mv 130.034 |
+| dcop | fs_rlow_1v62_125_vdd_1.62 | live | vref_v 1.13017, vref_line_mv 0.00265289, tail_margin_mv 129.779 |
+| dcop | fs_rlow_1v62_125_vdd_1.98 | live | vref_v 1.13107, vref_line_mv 0.902653, tail_margin_mv 128.528 |
+| dcop | sf_rlow_1v62_125 | live | vref_v 1.11691, vref_line_mv 0.00267451, tail_margin_mv 174.734 |
+| dcop | sf_rlow_1v62_125_vdd_1.55 | live | vref_v 1.11666, vref_line_mv 0.252675, tail_margin_mv 175.015 |
+| dcop | sf_rlow_1v62_125_vdd_1.62 | live | vref_v 1.11691, vref_line_mv 0.00267451, tail_margin_mv 174.734 |
+| dcop | sf_rlow_1v62_125_vdd_1.98 | live | vref_v 1.11773, vref_line_mv 0.817325, tail_margin_mv 173.362 |
+| dcop | ss_1v62_m40 | live | vref_v 1.11198, vref_line_mv 0.00106871, tail_margin_mv 317.96 |
+| dcop | ss_1v62_m40_vdd_1.55 | live | vref_v 1.11202, vref_line_mv 0.0389313, tail_margin_mv 318.24 |
+| dcop | ss_1v62_m40_vdd_1.62 | live | vref_v 1.11198, vref_line_mv 0.00106871, tail_margin_mv 317.96 |
+| dcop | ss_1v62_m40_vdd_1.98 | live | vref_v 1.11197, vref_line_mv 0.0110687, tail_margin_mv 316.554 |
+| dcop | ss_rhigh_1v55_m40 | live | vref_v 1.11202, vref_line_mv 0.0389313, tail_margin_mv 318.24 |
+| dcop | ss_rhigh_1v55_m40_vdd_1.55 | live | vref_v 1.11202, vref_line_mv 0.0389313, tail_margin_mv 318.24 |
+| dcop | ss_rhigh_1v55_m40_vdd_1.62 | live | vref_v 1.11198, vref_line_mv 0.00106871, tail_margin_mv 317.96 |
+| dcop | ss_rhigh_1v55_m40_vdd_1.98 | live | vref_v 1.11197, vref_line_mv 0.0110687, tail_margin_mv 316.554 |
+| dcop | ss_rhigh_1v62_125 | live | vref_v 1.12027, vref_line_mv 0.00384087, tail_margin_mv 154.474 |
+| dcop | ss_rhigh_1v62_125_vdd_1.55 | live | vref_v 1.12002, vref_line_mv 0.246159, tail_margin_mv 154.755 |
+| dcop | ss_rhigh_1v62_125_vdd_1.62 | live | vref_v 1.12027, vref_line_mv 0.00384087, tail_margin_mv 154.474 |
+| dcop | ss_rhigh_1v62_125_vdd_1.98 | live | vref_v 1.12107, vref_line_mv 0.803841, tail_margin_mv 153.089 |
+| dcop | ss_rlow_1v62_125 | live | vref_v 1.12029, vref_line_mv 0.00189509, tail_margin_mv 136.913 |
+| dcop | ss_rlow_1v62_125_vdd_1.55 | live | vref_v 1.12002, vref_line_mv 0.268105, tail_margin_mv 137.193 |
+| dcop | ss_rlow_1v62_125_vdd_1.62 | live | vref_v 1.12029, vref_line_mv 0.00189509, tail_margin_mv 136.913 |
+| dcop | ss_rlow_1v62_125_vdd_1.98 | live | vref_v 1.12112, vref_line_mv 0.831895, tail_margin_mv 135.55 |
+| dcop | ss_rlow_1v62_m40 | live | vref_v 1.11203, vref_line_mv 0.0017226, tail_margin_mv 307.38 |
+| dcop | ss_rlow_1v62_m40_vdd_1.55 | live | vref_v 1.11209, vref_line_mv 0.0582774, tail_margin_mv 307.653 |
+| dcop | ss_rlow_1v62_m40_vdd_1.62 | live | vref_v 1.11203, vref_line_mv 0.0017226, tail_margin_mv 307.38 |
+| dcop | ss_rlow_1v62_m40_vdd_1.98 | live | vref_v 1.11199, vref_line_mv 0.0417226, tail_margin_mv 306.016 |
+| dcop | tt | live | vref_v 1.11234, vref_line_mv 0.191016, tail_margin_mv 265.966 |
+| dcop | tt_vdd_1.55 | live | vref_v 1.11205, vref_line_mv 0.0989843, tail_margin_mv 266.894 |
+| dcop | tt_vdd_1.62 | live | vref_v 1.11215, vref_line_mv 0.00101566, tail_margin_mv 266.63 |
+| dcop | tt_vdd_1.98 | live | vref_v 1.11251, vref_line_mv 0.361016, tail_margin_mv 265.317 |
+| psrr | ff_1v98_125 | live | psrr_dc_db 54.4184, psrr_100k_db 35.9144 |
+| psrr | ff_1v98_125_vdd_1.62 | live | psrr_dc_db 49.4422, psrr_100k_db 36.3772 |
+| psrr | ff_rhigh_1v62_125 | live | psrr_dc_db 50.0869, psrr_100k_db 31.3742 |
+| psrr | ff_rhigh_1v62_125_vdd_1.62 | live | psrr_dc_db 50.0869, psrr_100k_db 31.3742 |
+| psrr | ff_rhigh_1v62_m40 | live | psrr_dc_db 66.0973, psrr_100k_db 30.903 |
+| psrr | ff_rhigh_1v62_m40_vdd_1.62 | live | psrr_dc_db 66.0973, psrr_100k_db 30.903 |
+| psrr | ff_rlow_1v62_125 | live | psrr_dc_db 49.4422, psrr_100k_db 36.3772 |
+| psrr | ff_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 49.4422, psrr_100k_db 36.3772 |
+| psrr | fs_rlow_1v62_125 | live | psrr_dc_db 48.5331, psrr_100k_db 36.0729 |
+| psrr | fs_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 48.5331, psrr_100k_db 36.0729 |
+| psrr | sf_rlow_1v62_125 | live | psrr_dc_db 50.1447, psrr_100k_db 38.2438 |
+| psrr | sf_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 50.1447, psrr_100k_db 38.2438 |
+| psrr | ss_1v62_m40 | live | psrr_dc_db 67.0078, psrr_100k_db 30.31 |
+| psrr | ss_1v62_m40_vdd_1.62 | live | psrr_dc_db 67.0078, psrr_100k_db 30.31 |
+| psrr | ss_rhigh_1v55_m40 | live | psrr_dc_db 61.5186, psrr_100k_db 30.2504 |
+| psrr | ss_rhigh_1v55_m40_vdd_1.62 | live | psrr_dc_db 67.0078, psrr_100k_db 30.31 |
+| psrr | ss_rhigh_1v62_125 | live | psrr_dc_db 50.4791, psrr_100k_db 32.7563 |
+| psrr | ss_rhigh_1v62_125_vdd_1.62 | live | psrr_dc_db 50.4791, psrr_100k_db 32.7563 |
+| psrr | ss_rlow_1v62_125 | live | psrr_dc_db 49.7827, psrr_100k_db 38.5609 |
+| psrr | ss_rlow_1v62_125_vdd_1.62 | live | psrr_dc_db 49.7827, psrr_100k_db 38.5609 |
+| psrr | ss_rlow_1v62_m40 | live | psrr_dc_db 64.0036, psrr_100k_db 34.6918 |
+| psrr | ss_rlow_1v62_m40_vdd_1.62 | live | psrr_dc_db 64.0036, psrr_100k_db 34.6918 |
+| psrr | tt | live | psrr_dc_db 60.2489, psrr_100k_db 34.1188 |
+| psrr | tt_vdd_1.62 | live | psrr_dc_db 58.2854, psrr_100k_db 34.0806 |
+| pm_core | ff_1v98_125 | live | pm_deg 67.9338 |
+| pm_core | ff_rhigh_1v62_125 | live | pm_deg 78.2944 |
+| pm_core | ff_rhigh_1v62_m40 | live | pm_deg 80.6965 |
+| pm_core | ff_rlow_1v62_125 | live | pm_deg 68.2144 |
+| pm_core | fs_rlow_1v62_125 | live | pm_deg 68.5413 |
+| pm_core | sf_rlow_1v62_125 | live | pm_deg 70.0611 |
+| pm_core | ss_1v62_m40 | live | pm_deg 83.2602 |
+| pm_core | ss_rhigh_1v55_m40 | live | pm_deg 83.2988 |
+| pm_core | ss_rhigh_1v62_125 | live | pm_deg 80.8208 |
+| pm_core | ss_rlow_1v62_125 | live | pm_deg 70.3353 |
+| pm_core | ss_rlow_1v62_m40 | live | pm_deg 73.3928 |
+| pm_core | tt | live | pm_deg 75.2177 |
+| pm_boot | ff_1v98_125 | live | pm_deg 64.9442 |
+| pm_boot | ff_rhigh_1v62_125 | live | pm_deg 64.7449 |
+| pm_boot | ff_rhigh_1v62_m40 | live | pm_deg 65.6293 |
+| pm_boot | ff_rlow_1v62_125 | live | pm_deg 64.6029 |
+| pm_boot | fs_rlow_1v62_125 | live | pm_deg 65.2058 |
+| pm_boot | sf_rlow_1v62_125 | live | pm_deg 65.0511 |
+| pm_boot | ss_1v62_m40 | live | pm_deg 65.8326 |
+| pm_boot | ss_rhigh_1v55_m40 | live | pm_deg 65.8309 |
+| pm_boot | ss_rhigh_1v62_125 | live | pm_deg 65.4235 |
+| pm_boot | ss_rlow_1v62_125 | live | pm_deg 65.3851 |
+| pm_boot | ss_rlow_1v62_m40 | live | pm_deg 65.8234 |
+| pm_boot | tt | live | pm_deg 65.6291 |
+| startup | ff_1v98_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.044 |
+| startup | ff_1v98_125_temp_-40_tramp_1e-06 | live | t_settle_us 4.7095, vref_overshoot_pct 0.0001 |
+| startup | ff_1v98_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0353 |
+| startup | ff_1v98_125_temp_125_tramp_1e-06 | live | t_settle_us 4.003, vref_overshoot_pct 0.0003 |
+| startup | ff_rhigh_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 1.8245 |
+| startup | ff_rhigh_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 6.2081, vref_overshoot_pct 0.0001 |
+| startup | ff_rhigh_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0412 |
+| startup | ff_rhigh_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 5.1054, vref_overshoot_pct 0.0001 |
+| startup | ff_rhigh_1v62_m40_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 1.8245 |
+| startup | ff_rhigh_1v62_m40_temp_-40_tramp_1e-06 | live | t_settle_us 6.2081, vref_overshoot_pct 0.0001 |
+| startup | ff_rhigh_1v62_m40_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0412 |
+| startup | ff_rhigh_1v62_m40_temp_125_tramp_1e-06 | live | t_settle_us 5.1054, vref_overshoot_pct 0.0001 |
+| startup | ff_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0339 |
+| startup | ff_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 4.9333, vref_overshoot_pct 0 |
+| startup | ff_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0263 |
+| startup | ff_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.1453, vref_overshoot_pct 0 |
+| startup | fs_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0571 |
+| startup | fs_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 4.9518, vref_overshoot_pct 0 |
+| startup | fs_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0262 |
+| startup | fs_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.235, vref_overshoot_pct 0.0002 |
+| startup | sf_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.2848 |
+| startup | sf_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 8.4757, vref_overshoot_pct 2.0624 |
+| startup | sf_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0186 |
+| startup | sf_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.7056, vref_overshoot_pct 0.0001 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06 | live | t_settle_us 8.1491, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0281 |
+| startup | ss_1v62_m40_temp_125_tramp_1e-06 | live | t_settle_us 5.8701, vref_overshoot_pct 0.0002 |
 | startup | ss_rhigh_1v55_m40_temp_-40_tramp_0.0001 | live | no figure: startup measurement: the supply ends at 1.55 V and never reaches 1.62 V |
 | startup | ss_rhigh_1v55_m40_temp_-40_tramp_1e-06 | live | no figure: startup measurement: the supply ends at 1.55 V and never reaches 1.62 V |
 | startup | ss_rhigh_1v55_m40_temp_125_tramp_0.0001 | live | no figure: startup measurement: the supply ends at 1.55 V and never reaches 1.62 V |
 | startup | ss_rhigh_1v55_m40_temp_125_tramp_1e-06 | live | no figure: startup measurement: the supply ends at 1.55 V and never reaches 1.62 V |
-| startup | ss_rhigh_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 2.0816 |
-| startup | ss_rhigh_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 7.993, vref_overshoot_pct 3.8557 |
-| startup | ss_rhigh_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0275 |
-| startup | ss_rhigh_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 5.7824, vref_overshoot_pct 0 |
-| startup | ss_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 1.0615 |
-| startup | ss_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 6.7164, vref_overshoot_pct 0.8054 |
-| startup | ss_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0163 |
-| startup | ss_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.7645, vref_overshoot_pct 0.0001 |
-| startup | ss_rlow_1v62_m40_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 1.0615 |
-| startup | ss_rlow_1v62_m40_temp_-40_tramp_1e-06 | live | t_settle_us 6.7164, vref_overshoot_pct 0.8054 |
-| startup | ss_rlow_1v62_m40_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0163 |
-| startup | ss_rlow_1v62_m40_temp_125_tramp_1e-06 | live | t_settle_us 4.7645, vref_overshoot_pct 0.0001 |
-| startup | tt_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.6416 |
-| startup | tt_temp_-40_tramp_1e-06 | live | t_settle_us 5.8271, vref_overshoot_pct 0.0001 |
-| startup | tt_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0321 |
-| startup | tt_temp_125_tramp_1e-06 | live | t_settle_us 4.7751, vref_overshoot_pct 0.0001 |
+| startup | ss_rhigh_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_rhigh_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 8.1491, vref_overshoot_pct 0 |
+| startup | ss_rhigh_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0281 |
+| startup | ss_rhigh_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 5.8701, vref_overshoot_pct 0.0002 |
+| startup | ss_rlow_1v62_125_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0278 |
+| startup | ss_rlow_1v62_125_temp_-40_tramp_1e-06 | live | t_settle_us 6.8205, vref_overshoot_pct 0.8737 |
+| startup | ss_rlow_1v62_125_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0168 |
+| startup | ss_rlow_1v62_125_temp_125_tramp_1e-06 | live | t_settle_us 4.8246, vref_overshoot_pct 0.0003 |
+| startup | ss_rlow_1v62_m40_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0278 |
+| startup | ss_rlow_1v62_m40_temp_-40_tramp_1e-06 | live | t_settle_us 6.8205, vref_overshoot_pct 0.8737 |
+| startup | ss_rlow_1v62_m40_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0168 |
+| startup | ss_rlow_1v62_m40_temp_125_tramp_1e-06 | live | t_settle_us 4.8246, vref_overshoot_pct 0.0003 |
+| startup | tt_temp_-40_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0506 |
+| startup | tt_temp_-40_tramp_1e-06 | live | t_settle_us 5.9703, vref_overshoot_pct 0.0001 |
+| startup | tt_temp_125_tramp_0.0001 | live | t_settle_us 0, vref_overshoot_pct 0.0328 |
+| startup | tt_temp_125_tramp_1e-06 | live | t_settle_us 4.8402, vref_overshoot_pct 0.0003 |
 
 Runs not live: none.
 Runs without figures: ss_rhigh_1v55_m40_temp_-40_tramp_0.0001, ss_rhigh_1v55_m40_temp_-40_tramp_1e-06, ss_rhigh_1v55_m40_temp_125_tramp_0.0001, ss_rhigh_1v55_m40_temp_125_tramp_1e-06.
 
 | Bench | Figure | Least | at | Greatest | at |
 |---|---|---|---|---|---|
-| dcop | vref_v | 1.10811 | ff_rhigh_1v62_m40_vdd_1.55 | 1.13046 | fs_rlow_1v62_125_vdd_1.98 |
-| dcop | vref_line_mv | 0.00135717 | ff_1v98_125_vdd_1.62 | 0.917162 | fs_rlow_1v62_125_vdd_1.98 |
-| dcop | tail_margin_mv | 74.2517 | fs_rlow_1v62_125_vdd_1.98 | 314.371 | ff_rhigh_1v62_m40_vdd_1.55 |
-| psrr | psrr_dc_db | 48.5934 | fs_rlow_1v62_125 | 74.0632 | ss_rhigh_1v55_m40_vdd_1.62 |
-| psrr | psrr_100k_db | 31.8056 | ff_rhigh_1v62_m40 | 40.2499 | ss_rlow_1v62_125_vdd_1.62 |
-| pm_core | pm_deg | 62.3363 | fs_rlow_1v62_125 | 78.1619 | ss_rhigh_1v55_m40 |
-| pm_boot | pm_deg | 64.5862 | ff_rlow_1v62_125 | 65.8153 | ss_1v62_m40 |
-| startup | t_settle_us | 0 | ff_1v98_125_temp_-40_tramp_0.0001 | 8.379 | sf_rlow_1v62_125_temp_-40_tramp_1e-06 |
-| startup | vref_overshoot_pct | 0 | ff_1v98_125_temp_-40_tramp_1e-06 | 3.8557 | ss_rhigh_1v62_125_temp_-40_tramp_1e-06 |
+| dcop | vref_v | 1.10814 | ff_rhigh_1v62_m40_vdd_1.55 | 1.13107 | fs_rlow_1v62_125_vdd_1.98 |
+| dcop | vref_line_mv | 0.00101566 | tt_vdd_1.62 | 0.902653 | fs_rlow_1v62_125_vdd_1.98 |
+| dcop | tail_margin_mv | 128.528 | fs_rlow_1v62_125_vdd_1.98 | 349.887 | ff_rhigh_1v62_m40_vdd_1.55 |
+| psrr | psrr_dc_db | 48.5331 | fs_rlow_1v62_125 | 67.0078 | ss_rhigh_1v55_m40_vdd_1.62 |
+| psrr | psrr_100k_db | 30.2504 | ss_rhigh_1v55_m40 | 38.5609 | ss_rlow_1v62_125_vdd_1.62 |
+| pm_core | pm_deg | 67.9338 | ff_1v98_125 | 83.2988 | ss_rhigh_1v55_m40 |
+| pm_boot | pm_deg | 64.6029 | ff_rlow_1v62_125 | 65.8326 | ss_1v62_m40 |
+| startup | t_settle_us | 0 | ff_1v98_125_temp_-40_tramp_0.0001 | 8.4757 | sf_rlow_1v62_125_temp_-40_tramp_1e-06 |
+| startup | vref_overshoot_pct | 0 | ff_rlow_1v62_125_temp_-40_tramp_1e-06 | 2.0624 | sf_rlow_1v62_125_temp_-40_tramp_1e-06 |

@@ -14,3 +14,8 @@ the pair's gate capacitance) closes the loop capacitively above the tree's pole.
 went from W 160 to W 40 (L 4), which cuts the gate capacitance by four, and the string pieces
 went from L 5 to W 2 L 1, which cuts the tap's Thevenin resistance to about 11 kOhm. pm_core
 then read 67.7 to 76.7 deg at the three corners (schematic, signoff run of 2026-12-25).
+
+**Since.** To hold r2's range against mismatch the pair went back to four times that area (W 320,
+L 2; see r2_range.md). With the 0.13 pF CFF pm_core fell to 50.5 deg at tt; with CFF at 16 x 16
+um (0.52 pF) and Cinp matched to it, pm_core read 75.2 deg at tt and 67.9 deg at ff_1v98_125
+(signoff sim of pm_core on the extracted core, 2026-12-25).

@@ -13,3 +13,8 @@ a wider, shorter device of the same area would need.
 capacitance stay where they were, and its VGS in weak inversion falls by about n VT ln 4. The
 margin is now at least 74 mV at fs_rlow_1v62_125 and 113 mV at ff_1v98_125, and pm_core reads
 66 to 81 deg at the locked corners (schematic).
+
+**Since.** For its offset the pair grew to W 320, L 2, four times the area at twice the W/L
+(doc/notes/r2_range.md). Its VGS fell again, and the margin is now at least 128.5 mV at
+fs_rlow_1v62_125 and 167.5 mV at ff_1v98_125 (make crossings and dcop on the extracted core,
+2026-12-26); the pair keeps 189 mV of VDS against a vdsat of 33 mV at ss, -40 C, 1.55 V.

@@ -30,3 +30,27 @@ the low side instead of four. Either the error must shrink (the core OTA's offse
 noise gain of 11.5 is the largest part) or r2 must span more at the same step, which takes an
 eighth bit. Neither is done yet; tc_trimmed_mismatch and vref_trimmed_mismatch are on
 signoff/pending until one is.
+
+**Cause, measured.** A one-off command bench (not kept in the project) took the operating point at
+mid codes, tt, 27 C, over the same 30 samples on the extracted core, and fitted VREF against the
+core OTA's input difference INP - INN. VREF's sigma was 10.9 mV. The core OTA's offset (sigma
+0.71 mV at its input, about -14 mV at VREF for each mV) explained 9.8 mV of it; the other 4.7 mV
+was mostly the summer's. Rerunning the same samples with one part's area doubled split the core
+OTA's offset into 0.67 mV from its input pair, 0.18 mV from the mirror load and 0.14 mV from the
+rest. An eighth r2 bit would change the IP's ports, so the offsets were cut instead.
+
+**Fix.** The core OTA's input pair went from W 80, L 2 to W 320, L 2 (four times the area, lower
+VGS, so the tail gains margin), and the summer's pair from W 40, L 2 to W 80, L 4 (four times the
+area at the same density, so its operating point stays). The same one-off bench then gave a core
+OTA offset of 0.41 mV and a VREF sigma of 6.9 mV. Four times the pair's gate capacitance took
+pm_core at tt from about 66 to 50.5 deg with the old feedforward capacitor (see
+core_loop_phase_margin.md), so CFF went from 8 x 8 to 16 x 16 um (0.52 pF, a fifth of the pair's
+gate again), with Cinp beside it; in the layout the larger capacitor sits in the free corner right
+of the trees, below the routing channel, and the cell became narrower (106.9 x 174.8 um). With
+the pair at W 160, L 4 instead, PSRR at 100 kHz at ss_1v62_m40 read 29.8 dB against the stretch's
+30; W 320, L 2 gives 30.3 dB.
+
+In the trim of the 30 mismatch samples at tt on the extracted core (signoff sim trim --corner tt
+--samples 30, 2026-12-25) every sample trimmed: r2 from 20 to 84 (mean 58, sigma 13.9 codes, about
+7.4 mV), r5 from 13 to 18, r4 from 79 to 138, TC at most 9.38 ppm/C (sample 23) and VREF at most
+0.261 mV from VGO (sample 9). The low side of r2 now holds 4.2 sigma below the mean.
