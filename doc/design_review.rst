@@ -60,8 +60,9 @@ review.
        is under 0.8 uA.
      - startup at every corner, both temperature ends and both ramps, and the recorded run at
        ss_1v62_m40, -40 C over 30 mismatch samples with offsets of both signs
-       (doc/startup_mismatch.md, extracted core): every sample live, at most 8.51 us, overshoot
-       at most 8.34 % (9.74 % in the earlier run on the schematic).
+       (doc/startup_mismatch.md, extracted core, after L5): every sample live, at most 8.64
+       us, overshoot at most 2.40 % (8.34 % before L5, 9.74 % in the first run on the
+       schematic).
    * - DR7
      - A crossing measure at 1.62 V misses at ss, and a first entry into the band reads short
        after an overshoot.
@@ -136,9 +137,11 @@ no simulation.
      - medium
      - Current-buffer compensation through a cascode in the core OTA, and the bootstrap's
        capacitor from the pass gate to VDD. 27.7 to 30.3 dB at the locked corners on the
-       schematic; on the extracted core 32.3 to 36.7 dB there (CI run of 2026-12-25 on the drawn
-       core) and at least 31.8 dB at the crossings (doc/crossings.md). A 1.62 to 1.98 V step in
-       1 us moves VREF 8.5 mV instead of 58 mV (tt, block run).
+       schematic. On the extracted core it read 32.3 to 36.7 dB there (CI run of 2026-12-25 on
+       the drawn core); since the core OTA's pair and CFF grew four times (L5) it reads 30.3 dB
+       at ss_1v62_m40 and at least 30.25 dB at the crossings (doc/crossings.md), with 29.8 dB
+       when the pair was W 160, L 4. A 1.62 to 1.98 V step in 1 us moves VREF 8.5 mV instead of
+       58 mV (tt, block run, before L5).
      - psrr_100k_stretch, met on the extracted core; pm_core and pm_boot at every corner.
    * - DR14
      - ss, 1.62 V, -40 C, 1 us ramp: the kick held VO near the rail and VREF overshot 40 %.

@@ -23,7 +23,7 @@ for corner in ("tt", "ss_1v62_m40", "ff_1v98_125"):
     axes.plot(temps, [value * 1e3 for value in volts], marker="o", markersize=3, label=f"{corner}, {float(tc):.1f} ppm/C")
 axes.set_xlabel("temperature (C)")
 axes.set_ylabel("VREF (mV)")
-axes.set_title("VREF after trim, schematic")
+axes.set_title("VREF after trim, extracted core")
 axes.grid(True, alpha=0.3)
 axes.legend(fontsize=8)
 figure.tight_layout()

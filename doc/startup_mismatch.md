@@ -5,76 +5,76 @@ generator, not this file.
 
 | Bench | Run | State | Figures |
 |---|---|---|---|
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001 | live | vref_final_v 1.11211, t_settle_us 0, vref_overshoot_pct 2.0816 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_1 | live | vref_final_v 1.11954, t_settle_us 0, vref_overshoot_pct 1.687 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_10 | live | vref_final_v 1.10545, t_settle_us 0, vref_overshoot_pct 2.6093 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_11 | live | vref_final_v 1.11097, t_settle_us 0, vref_overshoot_pct 1.7971 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_12 | live | vref_final_v 1.10113, t_settle_us 0, vref_overshoot_pct 0.0581 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_13 | live | vref_final_v 1.09928, t_settle_us 0, vref_overshoot_pct 2.8097 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_14 | live | vref_final_v 1.11159, t_settle_us 0, vref_overshoot_pct 1.8883 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_15 | live | vref_final_v 1.11967, t_settle_us 0, vref_overshoot_pct 1.9154 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_16 | live | vref_final_v 1.11253, t_settle_us 0, vref_overshoot_pct 2.3125 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_17 | live | vref_final_v 1.11311, t_settle_us 0, vref_overshoot_pct 1.845 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_18 | live | vref_final_v 1.10848, t_settle_us 0, vref_overshoot_pct 2.1531 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_19 | live | vref_final_v 1.11037, t_settle_us 0, vref_overshoot_pct 0.052 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_2 | live | vref_final_v 1.1205, t_settle_us 0, vref_overshoot_pct 2.0155 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_20 | live | vref_final_v 1.12072, t_settle_us 0, vref_overshoot_pct 0.0374 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_21 | live | vref_final_v 1.10145, t_settle_us 0, vref_overshoot_pct 2.1312 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_22 | live | vref_final_v 1.13917, t_settle_us 0, vref_overshoot_pct 0.8605 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_23 | live | vref_final_v 1.13426, t_settle_us 0, vref_overshoot_pct 1.4202 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_24 | live | vref_final_v 1.10771, t_settle_us 0, vref_overshoot_pct 2.2069 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_25 | live | vref_final_v 1.10945, t_settle_us 0, vref_overshoot_pct 2.6168 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_26 | live | vref_final_v 1.10271, t_settle_us 0, vref_overshoot_pct 1.834 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_27 | live | vref_final_v 1.11355, t_settle_us 0, vref_overshoot_pct 0.0452 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_28 | live | vref_final_v 1.1074, t_settle_us 0, vref_overshoot_pct 2.0337 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_29 | live | vref_final_v 1.12079, t_settle_us 0, vref_overshoot_pct 1.5436 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_3 | live | vref_final_v 1.08834, t_settle_us 0, vref_overshoot_pct 3.3247 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_30 | live | vref_final_v 1.11641, t_settle_us 0, vref_overshoot_pct 2.0529 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_4 | live | vref_final_v 1.10841, t_settle_us 0, vref_overshoot_pct 1.6946 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_5 | live | vref_final_v 1.10107, t_settle_us 0, vref_overshoot_pct 0.0471 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_6 | live | vref_final_v 1.11922, t_settle_us 0, vref_overshoot_pct 0.0433 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_7 | live | vref_final_v 1.10408, t_settle_us 0, vref_overshoot_pct 2.4069 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_8 | live | vref_final_v 1.12942, t_settle_us 0, vref_overshoot_pct 1.2222 |
-| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_9 | live | vref_final_v 1.10851, t_settle_us 0, vref_overshoot_pct 1.9999 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06 | live | vref_final_v 1.11211, t_settle_us 7.993, vref_overshoot_pct 3.8557 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_1 | live | vref_final_v 1.11954, t_settle_us 8.0635, vref_overshoot_pct 3.1495 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_10 | live | vref_final_v 1.10545, t_settle_us 8.2415, vref_overshoot_pct 4.8889 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_11 | live | vref_final_v 1.11097, t_settle_us 7.7405, vref_overshoot_pct 2.5466 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_12 | live | vref_final_v 1.10113, t_settle_us 8.1945, vref_overshoot_pct 4.0177 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_13 | live | vref_final_v 1.09928, t_settle_us 8.5068, vref_overshoot_pct 6.0717 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_14 | live | vref_final_v 1.11159, t_settle_us 7.9379, vref_overshoot_pct 2.8145 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_15 | live | vref_final_v 1.11967, t_settle_us 7.7856, vref_overshoot_pct 2.6219 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_16 | live | vref_final_v 1.11253, t_settle_us 8.0336, vref_overshoot_pct 4.3656 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_17 | live | vref_final_v 1.11311, t_settle_us 7.8954, vref_overshoot_pct 2.072 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_18 | live | vref_final_v 1.10848, t_settle_us 8.293, vref_overshoot_pct 4.3832 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_19 | live | vref_final_v 1.11037, t_settle_us 7.8112, vref_overshoot_pct 4.3095 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_2 | live | vref_final_v 1.1205, t_settle_us 7.8185, vref_overshoot_pct 5.172 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_20 | live | vref_final_v 1.12072, t_settle_us 8.0737, vref_overshoot_pct 0.7095 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_21 | live | vref_final_v 1.10145, t_settle_us 7.9831, vref_overshoot_pct 3.1165 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_22 | live | vref_final_v 1.13917, t_settle_us 7.9143, vref_overshoot_pct 1.1551 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_23 | live | vref_final_v 1.13426, t_settle_us 7.7328, vref_overshoot_pct 4.1741 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_24 | live | vref_final_v 1.10771, t_settle_us 8.2748, vref_overshoot_pct 4.8811 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_25 | live | vref_final_v 1.10945, t_settle_us 7.8222, vref_overshoot_pct 2.4765 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_26 | live | vref_final_v 1.10271, t_settle_us 8.2123, vref_overshoot_pct 5.3719 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_27 | live | vref_final_v 1.11355, t_settle_us 7.9443, vref_overshoot_pct 1.4872 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_28 | live | vref_final_v 1.1074, t_settle_us 8.0843, vref_overshoot_pct 4.0064 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_29 | live | vref_final_v 1.12079, t_settle_us 7.9293, vref_overshoot_pct 2.6638 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_3 | live | vref_final_v 1.08834, t_settle_us 8.1765, vref_overshoot_pct 8.0708 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_30 | live | vref_final_v 1.11641, t_settle_us 8.0652, vref_overshoot_pct 3.9348 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_4 | live | vref_final_v 1.10841, t_settle_us 8.2638, vref_overshoot_pct 3.3964 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_5 | live | vref_final_v 1.10107, t_settle_us 8.0999, vref_overshoot_pct 4.6705 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_6 | live | vref_final_v 1.11922, t_settle_us 7.9049, vref_overshoot_pct 0 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_7 | live | vref_final_v 1.10408, t_settle_us 7.9263, vref_overshoot_pct 8.3359 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_8 | live | vref_final_v 1.12942, t_settle_us 7.8393, vref_overshoot_pct 3.9 |
-| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_9 | live | vref_final_v 1.10851, t_settle_us 7.8092, vref_overshoot_pct 5.8564 |
-| startup | ss_1v62_m40_temp_125_tramp_0.0001 | live | vref_final_v 1.11949, t_settle_us 0, vref_overshoot_pct 0.0275 |
-| startup | ss_1v62_m40_temp_125_tramp_1e-06 | live | vref_final_v 1.11949, t_settle_us 5.7824, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001 | live | vref_final_v 1.11198, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_1 | live | vref_final_v 1.11884, t_settle_us 0, vref_overshoot_pct 2.065 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_10 | live | vref_final_v 1.1054, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_11 | live | vref_final_v 1.10995, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_12 | live | vref_final_v 1.10428, t_settle_us 0, vref_overshoot_pct 0.0283 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_13 | live | vref_final_v 1.10409, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_14 | live | vref_final_v 1.111, t_settle_us 0, vref_overshoot_pct 0.0454 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_15 | live | vref_final_v 1.11517, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_16 | live | vref_final_v 1.11297, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_17 | live | vref_final_v 1.11331, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_18 | live | vref_final_v 1.1097, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_19 | live | vref_final_v 1.11028, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_2 | live | vref_final_v 1.11483, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_20 | live | vref_final_v 1.11824, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_21 | live | vref_final_v 1.10461, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_22 | live | vref_final_v 1.12779, t_settle_us 0, vref_overshoot_pct 0.0107 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_23 | live | vref_final_v 1.12793, t_settle_us 0, vref_overshoot_pct 0.0334 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_24 | live | vref_final_v 1.10712, t_settle_us 0, vref_overshoot_pct 2.3682 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_25 | live | vref_final_v 1.11023, t_settle_us 0, vref_overshoot_pct 0.0091 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_26 | live | vref_final_v 1.10973, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_27 | live | vref_final_v 1.11173, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_28 | live | vref_final_v 1.10866, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_29 | live | vref_final_v 1.11932, t_settle_us 0, vref_overshoot_pct 1.7857 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_3 | live | vref_final_v 1.0995, t_settle_us 0, vref_overshoot_pct 2.3991 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_30 | live | vref_final_v 1.11439, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_4 | live | vref_final_v 1.11104, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_5 | live | vref_final_v 1.10875, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_6 | live | vref_final_v 1.11445, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_7 | live | vref_final_v 1.10405, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_8 | live | vref_final_v 1.12149, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_0.0001_sample_9 | live | vref_final_v 1.11013, t_settle_us 0, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06 | live | vref_final_v 1.11198, t_settle_us 8.1491, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_1 | live | vref_final_v 1.11884, t_settle_us 8.2355, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_10 | live | vref_final_v 1.1054, t_settle_us 8.406, vref_overshoot_pct 0.0023 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_11 | live | vref_final_v 1.10995, t_settle_us 7.9085, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_12 | live | vref_final_v 1.10428, t_settle_us 8.3271, vref_overshoot_pct 0.2239 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_13 | live | vref_final_v 1.10409, t_settle_us 8.6367, vref_overshoot_pct 0.8465 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_14 | live | vref_final_v 1.111, t_settle_us 8.0726, vref_overshoot_pct 0.0001 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_15 | live | vref_final_v 1.11517, t_settle_us 7.9443, vref_overshoot_pct 0.0001 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_16 | live | vref_final_v 1.11297, t_settle_us 8.1999, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_17 | live | vref_final_v 1.11331, t_settle_us 8.0512, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_18 | live | vref_final_v 1.1097, t_settle_us 8.452, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_19 | live | vref_final_v 1.11028, t_settle_us 7.9691, vref_overshoot_pct 0.0001 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_2 | live | vref_final_v 1.11483, t_settle_us 7.9727, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_20 | live | vref_final_v 1.11824, t_settle_us 8.2576, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_21 | live | vref_final_v 1.10461, t_settle_us 8.1512, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_22 | live | vref_final_v 1.12779, t_settle_us 8.0832, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_23 | live | vref_final_v 1.12793, t_settle_us 7.8964, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_24 | live | vref_final_v 1.10712, t_settle_us 8.4274, vref_overshoot_pct 0.316 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_25 | live | vref_final_v 1.11023, t_settle_us 7.979, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_26 | live | vref_final_v 1.10973, t_settle_us 8.3632, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_27 | live | vref_final_v 1.11173, t_settle_us 8.1098, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_28 | live | vref_final_v 1.10866, t_settle_us 8.2328, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_29 | live | vref_final_v 1.11932, t_settle_us 8.0852, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_3 | live | vref_final_v 1.0995, t_settle_us 8.3019, vref_overshoot_pct 0.89 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_30 | live | vref_final_v 1.11439, t_settle_us 8.2149, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_4 | live | vref_final_v 1.11104, t_settle_us 8.4102, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_5 | live | vref_final_v 1.10875, t_settle_us 8.2645, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_6 | live | vref_final_v 1.11445, t_settle_us 8.0691, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_7 | live | vref_final_v 1.10405, t_settle_us 8.0819, vref_overshoot_pct 0.5084 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_8 | live | vref_final_v 1.12149, t_settle_us 8.0145, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_-40_tramp_1e-06_sample_9 | live | vref_final_v 1.11013, t_settle_us 7.9708, vref_overshoot_pct 0 |
+| startup | ss_1v62_m40_temp_125_tramp_0.0001 | live | vref_final_v 1.12027, t_settle_us 0, vref_overshoot_pct 0.0281 |
+| startup | ss_1v62_m40_temp_125_tramp_1e-06 | live | vref_final_v 1.12027, t_settle_us 5.8701, vref_overshoot_pct 0.0002 |
 
 Runs not live: none.
 Runs without figures: none.
 
 | Bench | Figure | Least | at | Greatest | at |
 |---|---|---|---|---|---|
-| startup | vref_final_v | 1.08834 | ss_1v62_m40_temp_-40_tramp_0.0001_sample_3 | 1.13917 | ss_1v62_m40_temp_-40_tramp_1e-06_sample_22 |
-| startup | t_settle_us | 0 | ss_1v62_m40_temp_-40_tramp_0.0001 | 8.5068 | ss_1v62_m40_temp_-40_tramp_1e-06_sample_13 |
-| startup | vref_overshoot_pct | 0 | ss_1v62_m40_temp_-40_tramp_1e-06_sample_6 | 8.3359 | ss_1v62_m40_temp_-40_tramp_1e-06_sample_7 |
+| startup | vref_final_v | 1.0995 | ss_1v62_m40_temp_-40_tramp_0.0001_sample_3 | 1.12793 | ss_1v62_m40_temp_-40_tramp_1e-06_sample_23 |
+| startup | t_settle_us | 0 | ss_1v62_m40_temp_-40_tramp_0.0001 | 8.6367 | ss_1v62_m40_temp_-40_tramp_1e-06_sample_13 |
+| startup | vref_overshoot_pct | 0 | ss_1v62_m40_temp_-40_tramp_0.0001 | 2.3991 | ss_1v62_m40_temp_-40_tramp_0.0001_sample_3 |
