@@ -94,13 +94,14 @@ other five cells are not drawn and are simulated from their schematics.
 
 The parts are joined by metal4 risers onto metal3 trunks in a channel between the trees and the
 analog row, and the script checks the routed shapes of different nets for spacing before it
-writes the GDS. signoff/kuijk_core.toml signs the core off on its own (figures from its run in the CI run of
-2026-12-25 on the drawn core, extracted layout): DRC in the kit's KLayout
-deck and Magic's full rules, LVS against build/xschem/kuijk_core.spice (957 devices, 14 ports),
-extraction with capacitance only (2436 fF of wiring), its area (20955 um2, 119.9 x 174.8 um) and
-the r2 step at VO on the extracted core (core_r2 bench, largest 0.515 mV at 27 C over the three
-corners). signoff/pepvgoref.toml's layout key makes every row of the whole reference simulate
-this extraction in place of the core's schematic.
+writes the GDS. signoff/kuijk_core.toml signs the core off on its own (figures from the same CI
+run as the results below, extracted layout): DRC in the kit's KLayout deck and Magic's full
+rules, LVS against build/xschem/kuijk_core.spice (932 devices and 279 nets after Netgen's
+merging, 14 ports), extraction with capacitance only (2455 fF of wiring), its area (18683 um2,
+106.9 x 174.8 um), the r2 step at VO on the extracted core (core_r2 bench, largest 0.515 mV at
+27 C over the three corners) and VO at r2 = 64 (1.1119 to 1.1138 V against 1.100 to 1.125 V, a
+window that a unit of R1, R2a or R2b in the wrong chain leaves). signoff/pepvgoref.toml's layout
+key makes every row of the whole reference simulate this extraction in place of the core's schematic.
 
 ![kuijk_core layout](doc/plots/kuijk_core_layout.png)
 
@@ -110,47 +111,43 @@ $PYTHON_EXE with the klayout module).
 ## Results
 
 These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
-clone of the drawn core's first commit on 2026-12-25 (spec/table.md of that run; .ci/run took 51
-minutes on 8 cores, 26 of them in the spec step and 24 in the planted faults). A second clean-clone
-run, of the commit that lists the two mismatch rows as pending, printed the same table in 47
-minutes and ended SIGNOFF OPEN. In every row
-kuijk_core is simulated from its extracted layout (capacitance only) and the other five cells
-from the schematic netlists that xschem writes into build/xschem; signoff's status column says
-"on the schematic" because those five are not drawn. Each row holds at tt (1.8 V, 27 C), ss
-(1.62 V, -40 C, high R and C) and ff (1.98 V, 125 C, low R and C) unless it names its corner. The
-mismatch rows trim 30 fixed-seed samples at tt, each by the same procedure.
+clone of commit 02fb14e on 2026-12-26 (spec/table.md of that run). .ci/run took 23 minutes on 8
+cores, 21 of them in the spec step and under a minute in the planted faults (3 of 3 caught), and
+ended SIGNOFF OPEN with only the model's row open. In every row kuijk_core is simulated from its
+extracted layout (capacitance only) and the other five cells from the schematic netlists that
+xschem writes into build/xschem; signoff's status column says "on the schematic" because those
+five are not drawn. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff
+(1.98 V, 125 C, low R and C) unless it names its corner. The mismatch rows trim 30 fixed-seed
+samples at tt, each by the same procedure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 14.723 | ppm/C | ff_1v98_125 | 2.106 | 14.723 | met on the schematic |
-| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 |  | ppm/C |  |  |  | not measured |
-| PSRR at DC, 5 pF on VREF | at least 45 | 54.17 | dB | ff_1v98_125 | 54.17 | 74.063 | met on the schematic |
-| phase margin of the Kuijk core loop | at least 50 | 62.367 | deg | ff_1v98_125 | 62.367 | 78.108 | met on the schematic |
-| phase margin of the bootstrap loop | at least 50 | 64.926 | deg | ff_1v98_125 | 64.926 | 65.815 | met on the schematic |
-| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 7.993 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 7.993 | met on the schematic |
-| supply current, 27 C, 1.8 V, typical | at most 80 | 41.597 | uA | tt | 41.597 | 41.597 | met on the schematic |
-| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3428 | uV/rtHz | tt | 1.3428 | 1.3428 | met on the schematic |
-| stretch: TC after trim at typical | at most 8 | 3.5592 | ppm/C | tt | 3.5592 | 3.5592 | met on the schematic (stretch) |
-| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 32.34 | dB | ss_1v62_m40 | 32.34 | 36.743 | met on the schematic (stretch) |
-| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1124 | V | tt | 1.1124 | 1.1124 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.25561 | mV | ss_1v62_m40 | 0.07544 | 0.25561 | met on the schematic |
+| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 15.414 | ppm/C | ff_1v98_125 | 3.3137 | 15.414 | met on the schematic |
+| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 9.3839 | ppm/C | tt sample 23 | 2.3973 | 9.3839 | met on the schematic |
+| PSRR at DC, 5 pF on VREF | at least 45 | 54.418 | dB | ff_1v98_125 | 54.418 | 67.008 | met on the schematic |
+| phase margin of the Kuijk core loop | at least 50 | 67.934 | deg | ff_1v98_125 | 67.934 | 83.26 | met on the schematic |
+| phase margin of the bootstrap loop | at least 50 | 64.944 | deg | ff_1v98_125 | 64.944 | 65.833 | met on the schematic |
+| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 8.1491 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 8.1491 | met on the schematic |
+| supply current, 27 C, 1.8 V, typical | at most 80 | 41.652 | uA | tt | 41.652 | 41.652 | met on the schematic |
+| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3213 | uV/rtHz | tt | 1.3213 | 1.3213 | met on the schematic |
+| stretch: TC after trim at typical | at most 8 | 3.717 | ppm/C | tt | 3.717 | 3.717 | met on the schematic (stretch) |
+| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 30.31 | dB | ss_1v62_m40 | 30.31 | 35.914 | met on the schematic (stretch) |
+| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1123 | V | tt | 1.1123 | 1.1123 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.24395 | mV | ss_1v62_m40 | 0.05147 | 0.24395 | met on the schematic |
 | model's trimmed VREF(T) against the transistors run with the model's codes, worst of seven temperatures | at most 0.5 |  | mV |  |  |  | not measured |
-| PSRR at DC, fast, 125 C, 1.62 V, low passives, 5 pF on VREF | at least 45 | 49.497 | dB | ff_1v98_125 vdd=1.62 | 49.497 | 49.497 | met on the schematic |
-| core OTA tail's drain above its vdsat, fast, 125 C, both supply ends: the input floor below VBE2 | at least 50 | 113.24 | mV | ff_1v98_125 vdd=1.98 | 113.24 | 114.59 | met on the schematic |
-| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.027806 | mV | ss_1v62_m40 vdd=1.55 | 0.027806 | 0.027806 | met on the schematic |
-| VREF's peak above its DC value during start-up, 1 us and 100 us ramps, both temperature ends | at most 10 | 3.8557 | % | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 3.8557 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 |  | mV |  |  |  | not measured |
+| PSRR at DC, fast, 125 C, 1.62 V, low passives, 5 pF on VREF | at least 45 | 49.442 | dB | ff_1v98_125 vdd=1.62 | 49.442 | 49.442 | met on the schematic |
+| core OTA tail's drain above its vdsat, fast, 125 C, both supply ends: the input floor below VBE2 | at least 50 | 167.52 | mV | ff_1v98_125 vdd=1.98 | 167.52 | 168.8 | met on the schematic |
+| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.038931 | mV | ss_1v62_m40 vdd=1.55 | 0.038931 | 0.038931 | met on the schematic |
+| VREF's peak above its DC value during start-up, 1 us and 100 us ramps, both temperature ends | at most 10 | 0.0506 | % | tt temp=-40 tramp=0.0001 | 0 | 0.0506 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 | 0.26065 | mV | tt sample 9 | 0.0015819 | 0.26065 | met on the schematic |
 
-Two mismatch rows have no figure because the trim of tt sample 22 ends at the r2 rail (code 0):
-that sample's VREF sits 29.7 mV above VGO at mid code, and once the second r5 pass has moved r5
-from 17 to 13, VREF at r2 = 0 is still 0.5 mV above VGO. Over the other 29 samples the trim picked r2 from
-19 to 111, r5 from 11 to 18 and r4 from 75 to 159, with TC at most 11.08 ppm/C (sample 23) and
-VREF at most 0.449 mV from VGO (sample 26). Both rows are on signoff/pending with the reason
-(doc/notes/r2_range.md). The model row has no bench yet. The untrimmed VREF at mid-scale codes is
-1.112 V at tt against a fitted VGO of 1.110 V. After trim, VREF at ff rises by 2.7 mV from 80 to
-125 C, which sets that corner's 14.7 ppm/C (see doc/notes/tree_leakage.md). The PSRR at 100 kHz
-stretch is met on the extracted core (32.3 dB at ss_1v62_m40), where it was missed on the
-schematic (27.7 dB). signoff run signoff/kuijk_core.toml in the same CI run ended SIGNOFF PASS.
+Over the 30 mismatch samples the trim picked r2 from 20 to 84, r5 from 13 to 18 and r4 from 79 to
+138 (doc/notes/r2_range.md has the sizing of the two input pairs that keeps r2 inside its range).
+The model row has no bench yet. The untrimmed VREF at mid-scale codes is 1.112 V at tt against a
+fitted VGO of 1.110 V. After trim, VREF at ff rises by 2.8 mV from 80 to 125 C, which sets that
+corner's 15.4 ppm/C (see doc/notes/tree_leakage.md). The PSRR at 100 kHz stretch is met with
+0.3 dB to spare at ss_1v62_m40. signoff run signoff/kuijk_core.toml in the same CI run ended
+SIGNOFF PASS.
 
 The crossings of the supply, temperature and passives ranges (`make crossings`) are recorded in
 doc/crossings.md, and start-up over 30 mismatch samples in the cold (`make startup-mismatch`) in
@@ -158,7 +155,7 @@ doc/startup_mismatch.md; both were run again on the extracted core, outside CI.
 
 ![VREF after trim](doc/plots/vref_trimmed.png)
 
-The plot is drawn by doc/plots/vref_trimmed.py from the trim bench's logs of that run.
+The plot is drawn by doc/plots/vref_trimmed.py from the trim bench's logs of that CI run.
 
 ## Use
 
