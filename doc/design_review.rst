@@ -195,7 +195,8 @@ no simulation.
      - A core offset of 2.4 sigma railed r4 at +-25 % of G.
      - high
      - r4 spans 0.49 to 1.53 of G at mid-scale in eight bits; the core OTA's offset sigma is
-       0.41 mV over the 30 samples since its pair grew (L5).
+       0.41 mV over the 30 samples since its pair grew (L5; a one-off operating-point run at
+       mid codes, tt, extracted core, described in doc/notes/r2_range.md).
      - The mismatch trim run (a code at a rail fails the bench); tests/test_procedure.py with a
        core error of +-24 mV.
    * - DR21

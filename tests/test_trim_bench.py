@@ -51,6 +51,20 @@ def test_live_commands_come_from_the_benches_file():
     assert not any(line.startswith("*") for line in commands)
 
 
+def test_included_files_are_written_in_place(tmp_path):
+    (tmp_path / "part.spice").write_text("* comment\nlet a = 1\n")
+    (tmp_path / "main.spice").write_text("op\n.include part.spice\nlet b = a\n")
+    assert trim_bench.deck_commands(tmp_path / "main.spice") == ["op", "let a = 1", "let b = a"]
+    # the live test's branch current comes from benches/branch_current.spice
+    assert any(line.startswith("let core_branch_ua =") for line in trim_bench.live_commands())
+
+
+def test_missing_included_file_fails(tmp_path):
+    (tmp_path / "main.spice").write_text("op\n.include gone.spice\n")
+    with pytest.raises(FileNotFoundError):
+        trim_bench.deck_commands(tmp_path / "main.spice")
+
+
 def test_missing_live_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         trim_bench.live_commands(tmp_path / "op_live.spice")

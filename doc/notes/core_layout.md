@@ -27,3 +27,13 @@ points ran at ngspice's default reltol of 1e-3, which lets VO settle anywhere wi
 At reltol 1e-5 both netlists give 0.509 mV. ngspice's control language also carries values in
 six digits, which is 10 uV at 1.1 V, so VO is now a 1 V source plus a fine part that the secant
 steps move, and the steps are taken from the fine part.
+
+## One rectangle helper for every part
+
+When the four rectangle helpers of layout/kuijk_core.tcl became one, its grid rounding was first
+named snap. That name is also Magic's command, which the script calls as `snap internal`, so the
+proc replaced it and the script stopped with "can't use non-numeric string as operand". It is
+on_grid now. After the change the script writes every Magic cell exactly as before (compared
+file by file with timestamps removed), but the planted layout fault no longer applied, because
+its patch named the old helper; signoff's faults check reported the patch failing rather than
+a pass, and the patch was rewritten against the new line.

@@ -48,7 +48,8 @@ core_loop_phase_margin.md), so CFF went from 8 x 8 to 16 x 16 um (0.52 pF, a fif
 gate again), with Cinp beside it; in the layout the larger capacitor sits in the free corner right
 of the trees, below the routing channel, and the cell became narrower (106.9 x 174.8 um). With
 the pair at W 160, L 4 instead, PSRR at 100 kHz at ss_1v62_m40 read 29.8 dB against the stretch's
-30; W 320, L 2 gives 30.3 dB.
+30; W 320, L 2 gives 30.3 dB (signoff sim of psrr at ss_1v62_m40 on the extracted core,
+2026-12-26).
 
 In the trim of the 30 mismatch samples at tt on the extracted core (signoff sim trim --corner tt
 --samples 30, 2026-12-25) every sample trimmed: r2 from 20 to 84 (mean 58, sigma 13.9 codes, about
