@@ -109,7 +109,8 @@ no simulation.
      - Summer mirror in weak inversion with a split diode side and cascodes on both sides, a
        cascoded bias cell, and a cascoded I3 mirror whose drains sit alike. 49.5 dB there in
        the CI run of 2026-12-25, after the start-up changes (50.0 dB before them, with the
-       summer at 2.3 mV/V and the bootstrap at 0.35 mV/V).
+       summer at 2.3 mV/V and the bootstrap at 0.35 mV/V); 49.4 dB in the CI run of 02fb14e
+       (extracted core, after L5), and at least 48.5 dB at the crossings.
      - Project row psrr_dc_fast_hot_low_supply (psrr at ff_1v98_125 with vdd 1.62); psrr at every
        crossing in doc/crossings.md.
    * - DR11
@@ -127,8 +128,9 @@ no simulation.
        (1.4 MOhm a path).
      - high
      - Two-level trees of lvt transmission gates, decoded in the cell, with the INP copy alike.
-       VREF moves 0.028 mV from 1.62 to 1.55 V there in the CI run of 2026-12-25 (schematic);
-       TC after trim fell at every corner because the gates leak less.
+       VREF moves 0.028 mV from 1.62 to 1.55 V there in the CI run of 2026-12-25 (schematic),
+       0.039 mV in the CI run of 02fb14e (extracted core); TC after trim fell at every corner
+       because the gates leak less.
      - Project row vref_line_cold_1v55 (dcop at ss_1v62_m40 with vdd 1.55, at most 1 mV, both
        points live).
    * - DR13
