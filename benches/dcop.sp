@@ -18,6 +18,14 @@ set live_here = $&live
 let tail_margin = (v(xdut.xloops.xota.tail) - @m.xdut.xloops.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 echo "tail_margin_mv = $&tail_margin"
 
+* The pass device and its cascode share VDD - VREF: each one's drain voltage above its vdsat.
+let boot_pass_margin = (@m.xdut.xloops.xboot.xmp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xloops.xboot.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let boot_mirror_margin = (@m.xdut.xloops.xboot.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xloops.xboot.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let boot_cascode_margin = (@m.xdut.xloops.xboot.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xloops.xboot.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+echo "boot_pass_margin_mv = $&boot_pass_margin"
+echo "boot_mirror_margin_mv = $&boot_mirror_margin"
+echo "boot_cascode_margin_mv = $&boot_cascode_margin"
+
 * the same point at 1.62 V, the lowest specified supply
 alter vdd dc=1.62
 .include op_live.spice

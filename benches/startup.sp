@@ -1,4 +1,4 @@
-* startup: supply ramp from 0 V in {tramp}, trim pins following it, against the DC operating point
+* startup: supply ramp from 0 V in {tramp}, then dips to 0 V and to 1.0 V, against the DC operating point
 .include ../netlist/pepvgoref.spice
 .param tramp=1u
 .param r2code=64 r4code=128 r5code=16 atb_code=0
@@ -21,17 +21,47 @@ set vo = xdut.vo
 let tramp_s = tramp
 let vdd_v = vdd
 let vref_op_v = v(vref)
-print tramp_s vdd_v vref_op_v live core_branch_ua > startup_op.txt
+
+* Each dip holds its bottom for 2 us between 100 ns edges and starts once VREF has had a full
+* window to settle, so every event starts from the settled reference.
+let window = 40e-6
+let edge = 100e-9
+let hold = 2e-6
+let dip0_start_s = tramp + 80e-6
+let dip0_bottom_v = 0
+let dip1_start_s = dip0_start_s + 2*edge + hold + window
+let dip1_bottom_v = 1.0
+let stop = dip1_start_s + 2*edge + hold + window
+let dip_edge_s = edge
+let dip_hold_s = hold
+print tramp_s vdd_v vref_op_v live core_branch_ua dip_edge_s dip_hold_s dip0_start_s dip0_bottom_v dip1_start_s dip1_bottom_v > startup_op.txt
 set live_here = $&live
 
 if $live_here
-  let ramp = vector(4)
-  let ramp[0] = 0
-  let ramp[1] = 0
-  let ramp[2] = tramp
-  let ramp[3] = vdd
-  alter @vdd[pwl] = ramp
-  let stop = tramp + 80e-6
+  let supply = vector(22)
+  let supply[0] = 0
+  let supply[1] = 0
+  let supply[2] = tramp
+  let supply[3] = vdd
+  let supply[4] = dip0_start_s
+  let supply[5] = vdd
+  let supply[6] = dip0_start_s + edge
+  let supply[7] = dip0_bottom_v
+  let supply[8] = dip0_start_s + edge + hold
+  let supply[9] = dip0_bottom_v
+  let supply[10] = dip0_start_s + 2*edge + hold
+  let supply[11] = vdd
+  let supply[12] = dip1_start_s
+  let supply[13] = vdd
+  let supply[14] = dip1_start_s + edge
+  let supply[15] = dip1_bottom_v
+  let supply[16] = dip1_start_s + edge + hold
+  let supply[17] = dip1_bottom_v
+  let supply[18] = dip1_start_s + 2*edge + hold
+  let supply[19] = vdd
+  let supply[20] = stop
+  let supply[21] = vdd
+  alter @vdd[pwl] = supply
 * print step 10 ns, or a 4000th of the ramp where that is longer
   let step = tramp/4000
   if step < 10e-9

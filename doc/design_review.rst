@@ -38,14 +38,19 @@ review.
    * - DR3
      - Trimming r4 onto VGO at 80 C turns r2's leftover error into a box of about 3 epsilon.
      - high
-     - r4 sets VREF(80 C) equal to the VREF(27 C) measured after r2.
-     - The trim bench at every corner and over 30 mismatch samples. The model test with epsilon at
-       half an r2 step is pending with the model.
+     - At 27 C VREF is tabled at five r4 codes after r5 and r2 have settled. At 80 C r4 is
+       picked so that VREF80(c) + d(c) T1/T0 lies nearest VGO, where d(c) = VGO - VREF27(c) is
+       the correction that r2 then makes, and r2 moves by d(c) over its recorded step
+       (model/pepvgoref_model/procedure.py).
+     - The trim bench at every corner and over 30 mismatch samples; tests/test_procedure.py
+       runs the five steps on a stand-in chip. The model test with epsilon at half an r2 step is
+       pending with the model.
    * - DR4
      - A large r2 move shifts I2 and undoes r5.
      - medium
      - r5 and r2 are repeated at 27 C until neither code changes (at most four passes).
-     - The trim bench prints passes and passes_settled at every corner and sample.
+     - The trim bench prints passes at every corner and sample. A search that still moves r5 or
+       r2 in the fourth pass raises an error, so the bench gives no figure for that part.
    * - DR5
      - The summer's output current through R4 set PSRR near 17 dB.
      - high

@@ -84,6 +84,17 @@ def test_supply_t0():
     assert supply_t0(10e-6, 3.3, vmin=1.65) == pytest.approx(5e-6, rel=1e-12)
 
 
+def test_supply_t0_on_the_rising_edge_of_a_dip():
+    # 100 ns edge from 1.0 V to 1.8 V starting at 42.1 us: 1.62 V at 42.1 + 0.1 * 0.62/0.8 us
+    assert supply_t0(100e-9, 1.8, bottom=1.0, start=42.1e-6) == pytest.approx(42.1775e-6, rel=1e-12)
+    assert supply_t0(100e-9, 1.62, bottom=1.0, start=42.1e-6) == pytest.approx(42.2e-6, rel=1e-12)
+
+
+def test_a_dip_that_does_not_go_below_the_range_fails():
+    with pytest.raises(ValueError, match="not below"):
+        supply_t0(100e-9, 1.8, bottom=1.7)
+
+
 @pytest.mark.parametrize("tramp, vdd", [(-1e-6, 1.8), (1e-6, 0.0), (math.nan, 1.8), (1e-6, None)])
 def test_supply_t0_garbled_input_raises(tramp, vdd):
     with pytest.raises(ValueError):

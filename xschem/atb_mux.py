@@ -23,14 +23,17 @@ for row, port in enumerate(PORTS):
     kind = "i" if port.startswith("atb_sel") else "io"
     sheet.pin(kind, port, -400, -300 + 20 * row)
 
-# decode: line k is high for atb_sel = k
+# decode: line k is high for atb_sel = k. L 1 keeps its leakage at 125 C small; the lines are static.
+DECODE_LENGTH = 1
 for bit in range(2):
-    sheet.inverter(f"MI{bit}", f"atb_sel_bar{bit}", f"atb_sel[{bit}]", 100 * bit, 0, note="minimum, static pin" if bit == 0 else "")
+    sheet.inverter(f"MI{bit}", f"atb_sel_bar{bit}", f"atb_sel[{bit}]", 100 * bit, 0, note="static pin" if bit == 0 else "",
+                   length=DECODE_LENGTH)
 for line in range(4):
     inputs = [f"atb_sel[{bit}]" if (line >> bit) & 1 else f"atb_sel_bar{bit}" for bit in range(2)]
-    sheet.nand(f"Mselect{line}", f"select_bar{line}", inputs, 300 + 300 * line, 0, note="minimum NAND, static line" if line == 0 else "")
+    sheet.nand(f"Mselect{line}", f"select_bar{line}", inputs, 300 + 300 * line, 0, note="static line" if line == 0 else "",
+               length=DECODE_LENGTH)
     sheet.inverter(f"Mselect{line}i", f"select{line}", f"select_bar{line}", 500 + 300 * line, 0,
-                   note="minimum, static line" if line == 0 else "")
+                   note="static line" if line == 0 else "", length=DECODE_LENGTH)
 
 # one matched gate a source node, written out
 for line, node in SOURCES.items():

@@ -5,10 +5,10 @@ import pathlib
 
 from schematic import Schematic, symbol
 
-PORTS = ["VREF", "I3", "NB", "r5[4]", "r5[3]", "r5[2]", "r5[1]", "r5[0]", "PASS_DRIVE", "PASS_GATE", "VDD", "VSS"]
+PORTS = ["VREF", "I3", "NB", "r5[4]", "r5[3]", "r5[2]", "r5[1]", "r5[0]", "PASS_DRIVE", "PASS_GATE", "I3_LOW", "VDD", "VSS"]
 INPUTS = ["NB", "r5[4]", "r5[3]", "r5[2]", "r5[1]", "r5[0]"]
 UNIT = {"width": 1, "length": 20}
-CASCODE_BIAS_UNITS = 25
+CASCODE_BIAS_UNITS = 33
 COMPENSATION = {"W": 70, "L": 70}
 
 sheet = Schematic()
@@ -33,20 +33,22 @@ column(400, "OTA: output rises with the top of R5, pair in its own p-well with b
 sheet.mos("nfet_01v8_lvt", "MA1", "da", "x", "tl", "tl", 400, 0, 1, 6, note="low gm and small gate at x")
 sheet.mos("nfet_01v8_lvt", "MA2", "PASS_DRIVE", "VREF", "tl", "tl", 400, 120, 1, 6, note="matched to MA1")
 sheet.mos("nfet_01v8", "MT", "tl", "NB", "VSS", "VSS", 400, 240, 2, 4, note="one NB unit, about 1 uA")
-sheet.mos("pfet_01v8_lvt", "ML1", "da", "da", "VDD", "VDD", 400, 360, 12, 8, note="pass density: da at the gate level")
-sheet.mos("pfet_01v8_lvt", "ML2", "PASS_DRIVE", "da", "VDD", "VDD", 400, 480, 12, 8, note="matched to ML1")
+sheet.mos("pfet_01v8_lvt", "ML1", "da", "da", "VDD", "VDD", 400, 360, 24, 4, note="pass density: da at the gate level")
+sheet.mos("pfet_01v8_lvt", "ML2", "PASS_DRIVE", "da", "VDD", "VDD", 400, 480, 24, 4, note="matched to ML1")
 
 # Both mirror drains sit at the same VDS below VDD, set by the cascode bias, so the I3 ratio no
-# longer follows VDD. The old drains were at VREF and at VBE3.
+# longer follows VDD. MP and MPC share VDD - VREF, about 0.5 V at 1.62 V: MP at W/L 48 and
+# MPC at W/L 64 keep their vdsat low enough that each stays 0.1 V above it both at ss, -40 C
+# with r5 at full scale and at ff, 125 C, although the bias drop is PTAT.
 column(800, "pass device and I3 mirror, both cascoded")
-sheet.mos("pfet_01v8_lvt", "MP", "dp", "PASS_GATE", "VDD", "VDD", 800, 0, 96, 8, note="moderate inversion, low flicker")
-sheet.mos("pfet_01v8_lvt", "MP3", "d3", "PASS_GATE", "VDD", "VDD", 800, 120, 96, 8, note="M = 1 copy of MP")
-sheet.mos("pfet_01v8_lvt", "MPC", "x", "vcb", "dp", "VDD", 800, 240, 64, 2, note="cascode, small drain at x")
-sheet.mos("pfet_01v8_lvt", "MP3C", "I3", "vcb", "d3", "VDD", 800, 360, 64, 2, note="matched to MPC")
+sheet.mos("pfet_01v8_lvt", "MP", "dp", "PASS_GATE", "VDD", "VDD", 800, 0, 192, 4, note="low vdsat, area kept for flicker")
+sheet.mos("pfet_01v8_lvt", "MP3", "d3", "PASS_GATE", "VDD", "VDD", 800, 120, 192, 4, note="M = 1 copy of MP")
+sheet.mos("pfet_01v8_lvt", "MPC", "x", "vcb", "dp", "VDD", 800, 240, 128, 2, note="cascode, low vdsat hot")
+sheet.mos("pfet_01v8_lvt", "MP3C", "I3", "vcb", "d3", "VDD", 800, 360, 128, 2, note="matched to MPC")
 
 column(1200, "cascode bias: RB drop is MP's VDS, MBB replicates MPC")
-chain("RBB", "VDD", "hbb", CASCODE_BIAS_UNITS, 1200, 0, note=f"{CASCODE_BIAS_UNITS} units: 0.25 V at 125 C", per_column=13)
-sheet.mos("pfet_01v8_lvt", "MBB", "vcb", "vcb", "hbb", "VDD", 2000, 0, 16, 2, note="MPC density at 1 uA")
+chain("RBB", "VDD", "hbb", CASCODE_BIAS_UNITS, 1200, 0, note=f"{CASCODE_BIAS_UNITS} units: 0.2 V cold, 0.33 V hot", per_column=17)
+sheet.mos("pfet_01v8_lvt", "MBB", "vcb", "vcb", "hbb", "VDD", 2000, 0, 32, 2, note="MPC density at 1 uA")
 sheet.mos("nfet_01v8", "MNB", "vcb", "NB", "VSS", "VSS", 2000, 120, 2, 4, note="one NB unit")
 
 # The OTA slews CC with its 1 uA tail, so at -40 C VBE3 took 12 us to arrive, and the summer, up
@@ -54,10 +56,17 @@ sheet.mos("nfet_01v8", "MNB", "vcb", "NB", "VSS", "VSS", 2000, 120, 2, 4, note="
 # current stays under an eighth of an NB unit (I3 below about half its value), ss is low and MSB
 # adds four NB units to the pull on the pass gate.
 column(2000, "start-up slew aid")
-sheet.mos("pfet_01v8_lvt", "MPS", "ss", "PASS_GATE", "VDD", "VDD", 2000, 360, 6, 8, note="1/16 copy of MP")
+sheet.mos("pfet_01v8_lvt", "MPS", "ss", "PASS_GATE", "VDD", "VDD", 2000, 360, 12, 4, note="1/16 copy of MP")
 sheet.mos("nfet_01v8", "MNS", "ss", "NB", "VSS", "VSS", 2000, 480, 1, 16, note="1/8 NB unit: threshold")
 sheet.mos("pfet_01v8_lvt", "MSB", "sd", "ss", "PASS_GATE", "VDD", 2000, 600, 2, 0.5, note="on while ss is low")
 sheet.mos("nfet_01v8", "MSS", "sd", "NB", "VSS", "VSS", 2000, 720, 8, 4, note="four NB units")
+
+# ss also tells the summer to hold its tails off. After a supply dip the pass gate comes back
+# near VDD with I3 at zero while VBE2 is already up, and the summer would amplify the missing
+# VBE3 into VREF, so the flag must act on every return of the supply, not only at power-up.
+column(2000, "I3-low flag for the summer")
+sheet.mos("pfet_01v8", "MFP", "I3_LOW", "ss", "VDD", "VDD", 2000, 840, 1, 1, note="long L: no leakage hot")
+sheet.mos("nfet_01v8", "MFN", "I3_LOW", "ss", "VSS", "VSS", 2000, 960, 1, 1, note="high while ss is low")
 # Referred to VDD, the compensation holds the pass gate's VSG above the loop's pole, so supply
 # ripple reaches neither x nor I3 there.
 column(2400, "compensation from the pass gate to VDD")

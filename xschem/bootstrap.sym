@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 130 {}
-T {@symname} -60 135 0 0 0.3 0.3 {}
+B 4 -100 -10 100 150 {}
+T {@symname} -60 155 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 L 4 120 10 100 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=VREF dir=inout}
@@ -41,8 +41,11 @@ L 4 120 70 100 70 {}
 B 5 117.5 67.5 122.5 72.5 {name=PASS_GATE dir=inout}
 T {PASS_GATE} 30 64 0 0 0.2 0.2 {}
 L 4 120 90 100 90 {}
-B 5 117.5 87.5 122.5 92.5 {name=VDD dir=inout}
-T {VDD} 30 84 0 0 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=I3_LOW dir=inout}
+T {I3_LOW} 30 84 0 0 0.2 0.2 {}
 L 4 120 110 100 110 {}
-B 5 117.5 107.5 122.5 112.5 {name=VSS dir=inout}
-T {VSS} 30 104 0 0 0.2 0.2 {}
+B 5 117.5 107.5 122.5 112.5 {name=VDD dir=inout}
+T {VDD} 30 104 0 0 0.2 0.2 {}
+L 4 120 130 100 130 {}
+B 5 117.5 127.5 122.5 132.5 {name=VSS dir=inout}
+T {VSS} 30 124 0 0 0.2 0.2 {}

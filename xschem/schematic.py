@@ -60,19 +60,19 @@ class Schematic:
         nets = [low, high, body] if symbol == "res_high_po" else [low, high]
         self.device(symbol, name, nets, x, y, f"W={width} L={length} model={symbol} spiceprefix=X mult=1", note)
 
-    def inverter(self, name, output, input, x, y, widths=(1, 0.5), note=""):
-        """Static CMOS inverter of nfet_01v8 and pfet_01v8 at minimum length."""
-        self.mos("pfet_01v8", f"{name}p", output, input, "VDD", "VDD", x, y, widths[0], 0.15, note)
-        self.mos("nfet_01v8", f"{name}n", output, input, "VSS", "VSS", x, y + 100, widths[1], 0.15)
+    def inverter(self, name, output, input, x, y, widths=(1, 0.5), note="", length=0.15):
+        """Static CMOS inverter of nfet_01v8 and pfet_01v8."""
+        self.mos("pfet_01v8", f"{name}p", output, input, "VDD", "VDD", x, y, widths[0], length, note)
+        self.mos("nfet_01v8", f"{name}n", output, input, "VSS", "VSS", x, y + 100, widths[1], length)
 
-    def nand(self, name, output, inputs, x, y, widths=(0.42, 0.5), note=""):
+    def nand(self, name, output, inputs, x, y, widths=(0.42, 0.5), note="", length=0.15):
         """Static CMOS NAND: PMOS in parallel, NMOS in series with the first input next to the output."""
         stack = [output, *(f"{name}_stack{index}" for index in range(1, len(inputs))), "VSS"]
         for index, input in enumerate(inputs):
-            self.mos("pfet_01v8", f"{name}p{index}", output, input, "VDD", "VDD", x + 100 * index, y, widths[0], 0.15,
+            self.mos("pfet_01v8", f"{name}p{index}", output, input, "VDD", "VDD", x + 100 * index, y, widths[0], length,
                      note if index == 0 else "")
             self.mos("nfet_01v8", f"{name}n{index}", stack[index], input, stack[index + 1], "VSS", x + 100 * index, y + 100,
-                     widths[1], 0.15)
+                     widths[1], length)
 
     def transmission_gate(self, name, left, right, gate, gate_bar, x, y, nfet, pfet, note=""):
         """NMOS and PMOS in parallel, bodies at the rails. nfet and pfet are (model, width, length)."""

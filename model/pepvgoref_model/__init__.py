@@ -3,7 +3,7 @@
 from .box import box_tc_ppm
 from .printed import read_printed
 from .settle import settle_time, supply_t0
-from .startup import Startup, startup_figures
+from .startup import Startup, event_figures, startup_figures
 from .trim import Pick, pick_code, search_code
 from .vbe_fit import VbeFit, fit_vbe, vbe_model
 from .wrdata import read_wrdata
@@ -13,6 +13,7 @@ __all__ = [
     "Startup",
     "VbeFit",
     "box_tc_ppm",
+    "event_figures",
     "fit_vbe",
     "pick_code",
     "read_printed",

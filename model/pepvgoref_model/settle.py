@@ -43,15 +43,20 @@ def settle_time(times, values, t0, band=0.01, final=None):
     return max(0.0, float(crossing - start))
 
 
-def supply_t0(tramp, vdd, vmin=1.62):
-    """Time at which a supply ramp of length tramp to vdd passes vmin."""
+def supply_t0(tramp, vdd, vmin=1.62, bottom=0.0, start=0.0):
+    """Time at which a linear supply edge of length tramp from bottom to vdd, starting at start,
+    passes vmin."""
     ramp = scalar("tramp", tramp)
     supply = scalar("vdd", vdd)
     threshold = scalar("vmin", vmin)
+    low = scalar("bottom", bottom)
+    begin = scalar("start", start)
     if ramp < 0.0:
         raise ValueError("tramp is negative")
     if supply <= 0.0 or threshold <= 0.0:
         raise ValueError("vdd and vmin must be positive")
     if supply < threshold:
         raise ValueError(f"the supply ends at {supply:g} V and never reaches {threshold:g} V")
-    return ramp * min(1.0, threshold / supply)
+    if not 0.0 <= low < threshold:
+        raise ValueError(f"the edge starts at {low:g} V, which is not below {threshold:g} V")
+    return begin + ramp * min(1.0, (threshold - low) / (supply - low))

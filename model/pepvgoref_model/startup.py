@@ -32,3 +32,17 @@ def startup_figures(times, vref, final, t0, band=0.01, end_band=END_BAND):
     settle = settle_time(times, samples_v, t0, band=band, final=goal)
     overshoot = max(0.0, float(np.max(samples_v) / goal - 1.0))
     return Startup(settle=settle, overshoot_pct=overshoot * 100.0, end_error_pct=end_error * 100.0)
+
+
+def event_figures(times, vref, final, t0, begin, end, band=0.01, end_band=END_BAND):
+    """startup_figures on the part of the record from begin to end, for one supply event of a
+    record that holds several in turn."""
+    samples_t = vector("times", times, min_length=2)
+    samples_v = vector("vref", vref, min_length=2)
+    first, last = scalar("begin", begin), scalar("end", end)
+    if not first < last:
+        raise ValueError(f"the event's window {first:g} to {last:g} is empty")
+    inside = (samples_t >= first) & (samples_t <= last)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"the record holds no samples from {first:g} to {last:g}")
+    return startup_figures(samples_t[inside], samples_v[inside], final, t0, band=band, end_band=end_band)
