@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/kuijk_core.toml
 LAYOUT := build/layout/kuijk_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png main test pytest signoff pending crossings startup-mismatch clean
+.PHONY: all netlists layout layout-png main test pytest signoff pending crossings startup-mismatch array-resistance clean
 all: main
 
 netlists: $(NETLISTS)
@@ -56,6 +56,10 @@ crossings: netlists layout
 startup-mismatch: netlists layout
 	-signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch
 	python3 doc/records.py startup_mismatch build/startup_mismatch
+
+# Magic's resistance extraction of the bipolar array, now and before its ground straps
+array-resistance: netlists layout
+	python3 doc/pnp_array_resistance.py
 
 pending:
 	@echo "signoff/pending:"

@@ -52,6 +52,12 @@ namespace eval kuijk_arrays {
 # A 3 x 4 grid of units (Q1 on the outer rows, Q2 and Q3 side by side in the
 # middle row) inside a full ring of dummies, so 5 rows x 6 columns. The kit's
 # array pitch of 6.44 um makes the collector rings of neighbours abut.
+#
+# The collector rings carry the core's whole current to VSS, so metal1 straps run over
+# every ring and out on all four sides into a metal1 band around the array. An active
+# unit's base is not tied to its own ring: a metal1 ring over its base contacts and a
+# metal3 line of its own take it to one point in the middle of the array, the only join
+# between bases and collectors, so no base sees another unit's collector or base current.
 
 proc draw_pnp_array {} {
     load kuijk_core_pnp
@@ -63,8 +69,11 @@ proc draw_pnp_array {} {
     set half 3.35
     set rows 5
     set columns 6
-    set width [expr {($columns - 1) * $pitch + $unit}]
-    set height [expr {($rows - 1) * $pitch + $unit}]
+    set edge 1.2
+    set grid_width [expr {($columns - 1) * $pitch + $unit}]
+    set grid_height [expr {($rows - 1) * $pitch + $unit}]
+    set width [expr {$grid_width + 2 * $edge}]
+    set height [expr {$grid_height + 2 * $edge}]
 
     # units
     set q1_count 0
@@ -87,82 +96,180 @@ proc draw_pnp_array {} {
                 set name QD_$dummy_count
                 incr dummy_count
             }
-            set x [expr {$column * $pitch}]
-            set y [expr {$row * $pitch}]
-            kuijk_arrays::place_device $name $x $y sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40
+            set ux($row,$column) [expr {$edge + $column * $pitch}]
+            set uy($row,$column) [expr {$edge + $row * $pitch}]
+            kuijk_arrays::place_device $name $ux($row,$column) $uy($row,$column) sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40
         }
     }
 
-    # base to collector, and dummy emitter to base, on local interconnect
-    # From a unit's edge the collector ring ends at 0.625 um, the base ring
-    # spans 0.945 to 1.305 um and the emitter starts at 1.615 um.
+    # Dummies: base to collector and emitter to base on local interconnect. From a unit's
+    # edge the collector ring ends at 0.625 um, the base ring spans 0.945 to 1.305 um and
+    # the emitter starts at 1.615 um.
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $pitch}]
-            set y [expr {$row * $pitch}]
+            if {$net($row,$column) ne "VSS"} continue
+            set x $ux($row,$column)
+            set y $uy($row,$column)
             rect locali [expr {$x + 0.50}] [expr {$y + 3.05}] [expr {$x + 1.10}] [expr {$y + 3.65}]
             rect locali [expr {$x + 5.60}] [expr {$y + 3.05}] [expr {$x + 6.20}] [expr {$y + 3.65}]
             rect locali [expr {$x + 3.05}] [expr {$y + 0.50}] [expr {$x + 3.65}] [expr {$y + 1.10}]
             rect locali [expr {$x + 3.05}] [expr {$y + 5.60}] [expr {$x + 3.65}] [expr {$y + 6.20}]
-            if {$net($row,$column) eq "VSS"} {
-                rect locali [expr {$x + 1.20}] [expr {$y + 3.05}] [expr {$x + 1.75}] [expr {$y + 3.65}]
-            }
+            rect locali [expr {$x + 1.20}] [expr {$y + 3.05}] [expr {$x + 1.75}] [expr {$y + 3.65}]
+        }
+    }
+
+    # collector grid: a metal1 strap over each channel of abutting rings, the outer ones
+    # widened into the band
+    set lines_x [list 0.3775]
+    set lines_y [list 0.3775]
+    for {set k 1} {$k < $columns} {incr k} {lappend lines_x [expr {$k * $pitch + 0.13}]}
+    for {set k 1} {$k < $rows} {incr k} {lappend lines_y [expr {$k * $pitch + 0.13}]}
+    lappend lines_x [expr {$grid_width - 0.3775}]
+    lappend lines_y [expr {$grid_height - 0.3775}]
+    set band [expr {$edge + 0.63}]
+    rect metal1 0 0 $band $height
+    rect metal1 [expr {$width - $band}] 0 $width $height
+    rect metal1 0 0 $width $band
+    rect metal1 0 [expr {$height - $band}] $width $height
+    foreach x [lrange $lines_x 1 end-1] {
+        rect metal1 [expr {$edge + $x - 0.5}] 0 [expr {$edge + $x + 0.5}] $height
+    }
+    foreach y [lrange $lines_y 1 end-1] {
+        rect metal1 0 [expr {$edge + $y - 0.5}] $width [expr {$edge + $y + 0.5}]
+    }
+
+    # contacts down to the rings, kept off the crossings
+    foreach x $lines_x {
+        foreach y0 [lrange $lines_y 0 end-1] y1 [lrange $lines_y 1 end] {
+            rect mcon [expr {$edge + $x - 0.085}] [expr {$edge + $y0 + 0.7}] [expr {$edge + $x + 0.085}] [expr {$edge + $y1 - 0.7}]
+        }
+    }
+    foreach y $lines_y {
+        foreach x0 [lrange $lines_x 0 end-1] x1 [lrange $lines_x 1 end] {
+            rect mcon [expr {$edge + $x0 + 0.7}] [expr {$edge + $y - 0.085}] [expr {$edge + $x1 - 0.7}] [expr {$edge + $y + 0.085}]
         }
     }
 
     # emitter straps on metal2, one per row
     set strap 0.5
     foreach row {1 3} {
-        set y [expr {$row * $pitch + $half}]
+        set y [expr {$uy($row,0) + $half}]
         rect metal2 0 [expr {$y - $strap}] $width [expr {$y + $strap}]
     }
-    set y [expr {2 * $pitch + $half}]
-    rect metal2 0 [expr {$y - $strap}] [expr {2 * $pitch + $half + 1.0}] [expr {$y + $strap}]
-    rect metal2 [expr {3 * $pitch + $half - 1.0}] [expr {$y - $strap}] $width [expr {$y + $strap}]
+    set y [expr {$uy(2,0) + $half}]
+    rect metal2 0 [expr {$y - $strap}] [expr {$ux(2,2) + $half + 1.0}] [expr {$y + $strap}]
+    rect metal2 [expr {$ux(2,3) + $half - 1.0}] [expr {$y - $strap}] $width [expr {$y + $strap}]
     for {set row 1} {$row <= 3} {incr row} {
         for {set column 1} {$column <= 4} {incr column} {
             if {$net($row,$column) ne "VSS"} {
-                via1_at [expr {$column * $pitch + $half}] [expr {$row * $pitch + $half}] 1.8 0.6
+                via1_at [expr {$ux($row,$column) + $half}] [expr {$uy($row,$column) + $half}] 1.8 0.6
             }
         }
     }
 
-    # e1 rows joined on metal1 at both sides of the grid, mirrored about the centre
-    set y_low [expr {$pitch + $half}]
-    set y_high [expr {3 * $pitch + $half}]
-    foreach x [list [expr {$pitch + 0.13}] [expr {$width - $pitch - 0.13}]] {
-        rect metal1 [expr {$x - 0.4}] [expr {$y_low - $strap}] [expr {$x + 0.4}] [expr {$y_high + $strap}]
-        via1_at $x $y_low 0.5 0.6
-        via1_at $x $y_high 0.5 0.6
+    # e1 rows joined on metal3 over the first and last channels of the grid
+    foreach x [list [lindex $lines_x 1] [lindex $lines_x end-1]] {
+        set x [expr {$edge + $x}]
+        set y_low [expr {$uy(1,0) + $half}]
+        set y_high [expr {$uy(3,0) + $half}]
+        rect metal3 [expr {$x - 0.3}] [expr {$y_low - 0.3}] [expr {$x + 0.3}] [expr {$y_high + 0.3}]
+        foreach y [list $y_low $y_high] {
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
     }
 
-    # VSS pads on the outer collector rings of the corner dummies
-    set vss_pads {}
-    foreach row {0 4} {
-        set y [expr {$row * $pitch + $half}]
-        foreach {ring_x pad_x0 pad_x1} [list 0.375 0 1.0 [expr {$width - 0.375}] [expr {$width - 1.0}] $width] {
-            rect mcon [expr {$ring_x - 0.085}] [expr {$y - 0.45}] [expr {$ring_x + 0.085}] [expr {$y + 0.45}]
-            rect metal1 [expr {$ring_x - 0.275}] [expr {$y - 0.6}] [expr {$ring_x + 0.275}] [expr {$y + 0.6}]
-            via1_at $ring_x $y 0.3 0.9
-            rect metal2 $pad_x0 [expr {$y - 0.6}] $pad_x1 [expr {$y + 0.6}]
-            lappend vss_pads [kuijk_arrays::pad $pad_x0 [expr {$y - 0.6}] $pad_x1 [expr {$y + 0.6}]]
+    # base star: its point on the grid between Q2 and Q3, a metal3 pad with vias down to
+    # the metal1 strap there
+    set star_x [expr {$edge + [lindex $lines_x 3]}]
+    set star_y [expr {$uy(2,0) + $half}]
+    set star 1.6
+    rect metal3 [expr {$star_x - $star}] [expr {$star_y - $star}] [expr {$star_x + $star}] [expr {$star_y + $star}]
+    rect metal2 [expr {$star_x - 0.4}] [expr {$star_y - 1.2}] [expr {$star_x + 0.4}] [expr {$star_y + 0.4}]
+    rect via1 [expr {$star_x - 0.29}] [expr {$star_y - 0.29}] [expr {$star_x + 0.29}] [expr {$star_y + 0.29}]
+    rect via2 [expr {$star_x - 0.34}] [expr {$star_y - 1.14}] [expr {$star_x + 0.34}] [expr {$star_y - 0.46}]
+
+    # bases of the active units: metal1 ring, a pad on the side facing the star, four via1
+    # cuts, metal2 to four via2 cuts 0.8 um along, and a metal3 line of its own into the star
+    for {set row 1} {$row <= 3} {incr row} {
+        for {set column 1} {$column <= 4} {incr column} {
+            if {$net($row,$column) eq "VSS"} continue
+            set x $ux($row,$column)
+            set y $uy($row,$column)
+            rect metal1 [expr {$x + 0.945}] [expr {$y + 0.945}] [expr {$x + 5.755}] [expr {$y + 1.305}]
+            rect metal1 [expr {$x + 0.945}] [expr {$y + 5.395}] [expr {$x + 5.755}] [expr {$y + 5.755}]
+            rect metal1 [expr {$x + 0.945}] [expr {$y + 0.945}] [expr {$x + 1.305}] [expr {$y + 5.755}]
+            rect metal1 [expr {$x + 5.395}] [expr {$y + 0.945}] [expr {$x + 5.755}] [expr {$y + 5.755}]
+            rect mcon [expr {$x + 1.5}] [expr {$y + 1.04}] [expr {$x + 5.2}] [expr {$y + 1.21}]
+            rect mcon [expr {$x + 1.5}] [expr {$y + 5.49}] [expr {$x + 5.2}] [expr {$y + 5.66}]
+            rect mcon [expr {$x + 1.04}] [expr {$y + 1.5}] [expr {$x + 1.21}] [expr {$y + 5.2}]
+            rect mcon [expr {$x + 5.49}] [expr {$y + 1.5}] [expr {$x + 5.66}] [expr {$y + 5.2}]
+
+            set toward_x [expr {$star_x > $x + $half ? 1 : -1}]
+            set toward_y [expr {$star_y > $y + $half ? 1 : -1}]
+            if {$row == 2} {
+                set pad_x [expr {$x + $half + $toward_x * 2.105}]
+                set pad_y [expr {$y + $half}]
+                set via_x $pad_x
+                set via_y [expr {$pad_y + 0.8}]
+            } else {
+                set pad_x [expr {$x + $half}]
+                set pad_y [expr {$y + $half + $toward_y * 2.105}]
+                set via_x [expr {$pad_x + $toward_x * 0.8}]
+                set via_y $pad_y
+            }
+            # the pad keeps 0.28 um from the emitter's wide metal1
+            set pad_half_x [expr {$row == 2 ? 0.3 : 0.35}]
+            set pad_half_y [expr {$row == 2 ? 0.35 : 0.3}]
+            rect metal1 [expr {$pad_x - $pad_half_x}] [expr {$pad_y - $pad_half_y}] [expr {$pad_x + $pad_half_x}] [expr {$pad_y + $pad_half_y}]
+            rect via1 [expr {$pad_x - 0.29}] [expr {$pad_y - 0.29}] [expr {$pad_x + 0.29}] [expr {$pad_y + 0.29}]
+            rect metal2 [expr {min($pad_x, $via_x) - 0.4}] [expr {min($pad_y, $via_y) - 0.4}] \
+                [expr {max($pad_x, $via_x) + 0.4}] [expr {max($pad_y, $via_y) + 0.4}]
+            rect via2 [expr {$via_x - 0.34}] [expr {$via_y - 0.34}] [expr {$via_x + 0.34}] [expr {$via_y + 0.34}]
+            rect metal3 [expr {$via_x - 0.41}] [expr {$via_y - 0.41}] [expr {$via_x + 0.41}] [expr {$via_y + 0.41}]
+
+            # Q2 and Q3 land inside the star; the inner Q1 columns enter its near edge
+            # through a step, the outer ones its side
+            if {$row == 2} continue
+            if {abs($via_x - $star_x) < $pitch} {
+                set path [list $via_x $via_y $via_x [expr {$star_y - $toward_y * 2.63}] \
+                    [expr {$star_x - $toward_x * 0.9}] [expr {$star_y - $toward_y * 2.63}] \
+                    [expr {$star_x - $toward_x * 0.9}] [expr {$star_y - $toward_y * $star}]]
+            } else {
+                set path [list $via_x $via_y $via_x [expr {$star_y - $toward_y * 1.0}] \
+                    [expr {$star_x - $toward_x * $star}] [expr {$star_y - $toward_y * 1.0}]]
+            }
+            foreach {xa ya} [lrange $path 0 end-2] {xb yb} [lrange $path 2 end] {
+                rect metal3 [expr {min($xa, $xb) - 0.2}] [expr {min($ya, $yb) - 0.2}] \
+                    [expr {max($xa, $xb) + 0.2}] [expr {max($ya, $yb) + 0.2}]
+            }
         }
+    }
+
+    # VSS pads on the band at the two lower corners
+    set vss_pads {}
+    foreach x [list 0.6 [expr {$width - 0.6}]] {
+        via1_at $x 0.6 0.6 0.6 0.2
+        lappend vss_pads [kuijk_arrays::pad [expr {$x - 0.5}] 0.1 [expr {$x + 0.5}] 1.1]
     }
 
     # pins
     set e1_pads {}
     foreach row {1 3} {
-        set y [expr {$row * $pitch + $half}]
+        set y [expr {$uy($row,0) + $half}]
         lappend e1_pads [kuijk_arrays::pad 0 [expr {$y - $strap}] 1.0 [expr {$y + $strap}]]
         lappend e1_pads [kuijk_arrays::pad [expr {$width - 1.0}] [expr {$y - $strap}] $width [expr {$y + $strap}]]
     }
-    set y [expr {2 * $pitch + $half}]
+    set y [expr {$uy(2,0) + $half}]
     set vbe2_pad [kuijk_arrays::pad 0 [expr {$y - $strap}] 1.0 [expr {$y + $strap}]]
     set vbe3_pad [kuijk_arrays::pad [expr {$width - 1.0}] [expr {$y - $strap}] $width [expr {$y + $strap}]]
     set pins [dict create e1 $e1_pads VBE2 [list $vbe2_pad] VBE3 [list $vbe3_pad] VSS $vss_pads]
     dict for {name pads} $pins {
         kuijk_arrays::pin_label $name {*}[lindex $pads 0]
     }
+
+    # the second VSS pad is labelled too, for the resistive extraction's ground points
+    box [on_grid [expr {$width - 1.1}]]um 0.1um [on_grid [expr {$width - 0.1}]]um 1.1um
+    label VSS FreeSans 0.2um 0 0 0 c metal2
 
     return [dict create width [on_grid $width] height [on_grid $height] pins $pins]
 }
@@ -646,10 +753,8 @@ namespace eval decoder {
     variable vdd_cut {0.265 0.435}
     variable vdd_m1 {0.11 0.59}
     variable well_top 2.0
-    variable pdiff_inv {0.79 1.79}
-    variable pdiff_nand {1.37 1.79}
-    variable pcont_inv {0.85 1.73}
-    variable pcont_nand {1.43 1.73}
+    variable pdiff {1.37 1.79}
+    variable pcont {1.43 1.73}
     variable middle {2.025 2.195}
     variable middle_m1 {1.95 2.27}
     variable middle_via {1.98 2.24}
@@ -659,6 +764,18 @@ namespace eval decoder {
     variable vss_cut {3.165 3.335}
     variable vss_m1 {3.01 3.49}
     variable row_height 3.49
+
+    # Every device is L 0.4, PMOS W 0.42 and NMOS W 0.5. At minimum length the PMOS leaked
+    # about 15 nA each at ff and 125 C. A gate sits between two contact columns 0.68 apart,
+    # the least pitch that leaves room for an inverter's input contact on its own gate.
+    variable length 0.4
+    variable pitch 0.68
+    variable gate_span {1.24 3.02}
+
+    # A NAND's gate lines jog to 0.5 um pitch under the VSS rail, so that the lines of the
+    # two rows interleave in the channel.
+    variable line_pitch 0.5
+    variable jog {3.25 3.4}
 
     # channel: 14 tracks at 0.4 um pitch, bit pairs ordered so that the neighbouring
     # inputs of one gate never land on neighbouring tracks
@@ -696,20 +813,32 @@ proc decoder::track_y {net} {
     return [expr {$track_y0 + $track_pitch * $index}]
 }
 
-# poly from the row out to a channel track, contacted up to metal1
-proc decoder::gate_to_track {x net} {
+# gate poly across both diffusions
+proc decoder::gate {x} {
+    variable length
+    variable gate_span
+    set half [expr {$length / 2.0}]
+    row_box poly [expr {$x - $half}] [expr {$x + $half}] $gate_span
+}
+
+# poly from a gate's end out to a channel track, jogging from x to line, contacted up to metal1
+proc decoder::gate_to_track {x line net} {
     variable row
     variable height
+    variable gate_span
+    variable jog
     set y [track_y $net]
-    if {$row eq "B"} {
-        rect poly [expr {$x - 0.075}] 1.24 [expr {$x + 0.075}] [expr {$y + 0.165}]
-    } else {
-        rect poly [expr {$x - 0.075}] [expr {$y - 0.165}] [expr {$x + 0.075}] [expr {$height - 1.24}]
+    if {$row eq "A"} {
+        set y [expr {$height - $y}]
     }
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.17}] [expr {$x + 0.085}] [expr {$y + 0.17}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    lassign $jog jog_low jog_high
+    row_box poly [expr {$x - 0.075}] [expr {$x + 0.075}] [list [lindex $gate_span 1] $jog_high]
+    row_box poly [expr {min($x, $line) - 0.075}] [expr {max($x, $line) + 0.075}] $jog
+    row_box poly [expr {$line - 0.075}] [expr {$line + 0.075}] [list $jog_low [expr {$y + 0.165}]]
+    row_box poly [expr {$line - 0.135}] [expr {$line + 0.135}] [list [expr {$y - 0.165}] [expr {$y + 0.165}]]
+    row_box pc [expr {$line - 0.085}] [expr {$line + 0.085}] [list [expr {$y - 0.085}] [expr {$y + 0.085}]]
+    row_box li [expr {$line - 0.085}] [expr {$line + 0.085}] [list [expr {$y - 0.17}] [expr {$y + 0.17}]]
+    row_box mcon [expr {$line - 0.085}] [expr {$line + 0.085}] [list [expr {$y - 0.085}] [expr {$y + 0.085}]]
 }
 
 # li node in the middle of the row up to metal2
@@ -740,44 +869,46 @@ proc decoder::li_column {x y0 y1} {
     row_box li [expr {$x - 0.085}] [expr {$x + 0.085}] [list $y0 $y1]
 }
 
-# inverter, W 1 / 0.5, output contacts at x, supply contacts at x + 0.43; the gate input
-# is contacted in the middle of the row (to_track empty) or taken to a channel track
+# inverter, output contacts at x, supply contacts at x + pitch; the gate input is contacted
+# on the gate between the diffusions (to_track empty) or taken to a channel track
 proc decoder::inverter {x to_track} {
-    variable pdiff_inv
-    variable pcont_inv
+    variable pitch
+    variable pdiff
+    variable pcont
     variable ndiff
     variable ncont
     variable middle
     variable vss_li
     variable vdd_tap
 
-    row_box pdiff [expr {$x - 0.125}] [expr {$x + 0.555}] $pdiff_inv
-    row_box ndiff [expr {$x - 0.125}] [expr {$x + 0.555}] $ndiff
-    set gate [expr {$x + 0.215}]
+    set supply [expr {$x + $pitch}]
+    row_box pdiff [expr {$x - 0.125}] [expr {$supply + 0.125}] $pdiff
+    row_box ndiff [expr {$x - 0.125}] [expr {$supply + 0.125}] $ndiff
+    set gate [expr {$x + $pitch / 2.0}]
+    gate $gate
     if {$to_track eq ""} {
-        row_box poly [expr {$gate - 0.075}] [expr {$gate + 0.075}] {0.66 3.02}
-        # input contact sits right of the gate, clear of the output column
-        row_box poly [expr {$x + 0.285}] [expr {$x + 0.615}] {1.975 2.245}
-        row_box pc [expr {$x + 0.365}] [expr {$x + 0.535}] $middle
+        row_box pc [expr {$gate - 0.085}] [expr {$gate + 0.085}] $middle
+        row_box li [expr {$gate - 0.085}] [expr {$gate + 0.085}] {1.945 2.275}
     } else {
-        row_box poly [expr {$gate - 0.075}] [expr {$gate + 0.075}] {0.66 1.24}
-        gate_to_track $gate $to_track
+        gate_to_track $gate $gate $to_track
     }
-    foreach column [list $x [expr {$x + 0.43}]] {
-        contact_column pdc $column $pcont_inv
+    foreach column [list $x $supply] {
+        contact_column pdc $column $pcont
         contact_column ndc $column $ncont
     }
-    li_column $x 0.77 2.91
-    li_column [expr {$x + 0.43}] [lindex $vdd_tap 0] 1.81
-    li_column [expr {$x + 0.43}] 2.37 [lindex $vss_li 1]
+    li_column $x 1.35 2.91
+    li_column $supply [lindex $vdd_tap 0] 1.81
+    li_column $supply 2.37 [lindex $vss_li 1]
     middle_via $x
 }
 
-# NAND with PMOS in parallel and NMOS in series, input 0 next to the output; contact j
-# sits at x + 0.95 + 0.43 (n - j), so the last contact on the left is a supply one
+# NAND after the inverter at x, sharing its supply column: PMOS in parallel and NMOS in
+# series, input 0 next to the output; contact j sits at right - pitch j
 proc decoder::nand {x inputs} {
-    variable pdiff_nand
-    variable pcont_nand
+    variable pitch
+    variable line_pitch
+    variable pdiff
+    variable pcont
     variable ndiff
     variable ncont
     variable middle
@@ -785,17 +916,21 @@ proc decoder::nand {x inputs} {
     variable vdd_tap
 
     set count [llength $inputs]
-    set right [expr {$x + 0.95 + 0.43 * $count}]
-    set left [expr {$x + 0.95}]
-    row_box pdiff [expr {$left - 0.125}] [expr {$right + 0.125}] $pdiff_nand
+    set left [expr {$x + $pitch}]
+    set right [expr {$left + $pitch * $count}]
+    # a NAND3's lines start where a NAND4's do, which keeps them clear of the next gate's
+    set first_line [expr {$left + $pitch / 2.0 + 1.5 * ($pitch - $line_pitch)}]
+    row_box pdiff [expr {$left - 0.125}] [expr {$right + 0.125}] $pdiff
     row_box ndiff [expr {$left - 0.125}] [expr {$right + 0.125}] $ndiff
 
     for {set j 0} {$j < $count} {incr j} {
-        gate_to_track [expr {$right - 0.43 * $j - 0.215}] [lindex $inputs $j]
+        set gate_x [expr {$right - $pitch * ($j + 0.5)}]
+        gate $gate_x
+        gate_to_track $gate_x [expr {$first_line + $line_pitch * ($count - 1 - $j)}] [lindex $inputs $j]
     }
     for {set j 0} {$j <= $count} {incr j} {
-        set column [expr {$right - 0.43 * $j}]
-        contact_column pdc $column $pcont_nand
+        set column [expr {$right - $pitch * $j}]
+        contact_column pdc $column $pcont
         if {($j + $count) % 2 == 0} {
             li_column $column [lindex $vdd_tap 0] 1.81
         } else {
@@ -808,7 +943,7 @@ proc decoder::nand {x inputs} {
     li_column $left 2.37 [lindex $vss_li 1]
 
     # output node: inverter input, middle strip, select_bar line
-    row_box li [expr {$x + 0.285}] [expr {$right + 0.085}] $middle
+    row_box li [expr {$x + $pitch / 2.0 - 0.085}] [expr {$right + 0.085}] $middle
     middle_via [expr {$x + 1.0}]
 }
 
@@ -816,7 +951,6 @@ proc decoder::nand {x inputs} {
 proc decoder::ptap {x} {
     row_box psd [expr {$x - 0.235}] [expr {$x + 0.235}] {3.16 3.48}
     row_box psc [expr {$x - 0.085}] [expr {$x + 0.085}] {3.235 3.405}
-    li_column $x 3.155 3.485
 }
 
 # supply rails of one row, across the whole cell
@@ -844,7 +978,7 @@ proc draw_decoder {} {
     set width [expr {$select_x0 + 51.0}]
     set height [expr {2 * $decoder::row_height + 2 * 0.19 + 14 * $decoder::track_pitch - 0.14}]
     set decoder::height $height
-    set track_end [expr {$select_x0 + 48.4}]
+    set track_end [expr {$select_x0 + 48.8}]
 
     load kuijk_core_decoder
     units microns
@@ -910,7 +1044,7 @@ proc draw_decoder {} {
         set decoder::row [expr {$index % 2 ? "B" : "A"}]
         decoder::inverter $x ""
         decoder::nand $x $inputs
-        decoder::ptap [expr {$x + 3.335}]
+        decoder::ptap [expr {$x + 3.6}]
         decoder::select_line $x
         decoder::select_line [expr {$x + 1.0}]
         lappend lines $name$line $x ${name}_bar$line [expr {$x + 1.0}]
@@ -1059,10 +1193,11 @@ proc port_label {name layer x0 y0 x1 y1} {
     port make
 }
 
-# the feedforward capacitor, MIM from VO (top plate) to INN (bottom plate). Its pins are the
-# kit generator's geometry, measured on the cells it draws for 8 and 16 um: from the lower left of
-# the cell the top plate spans x 0.4 to w, y 0.6 to l - 0.2, and the bottom plate's via3 strip
-# lies at x w + 1.44 to w + 1.76, y 0.14 to l + 0.26.
+# the feedforward capacitor, MIM from INN (top plate) to VO (bottom plate). The metal3 bottom
+# plate couples to the substrate, so it is on the driven node and never on the OTA's input.
+# Its pins are the kit generator's geometry, measured on the cells it draws for 8 and 16 um:
+# from the lower left of the cell the top plate spans x 0.4 to w, y 0.6 to l - 0.2, and the
+# bottom plate's via3 strip lies at x w + 1.44 to w + 1.76, y 0.14 to l + 0.26.
 proc draw_feedforward {side} {
     load kuijk_core_cff
     units microns
@@ -1072,7 +1207,7 @@ proc draw_feedforward {side} {
     set top [list metal4 0.4 0.6 $side [expr {$side - 0.2}]]
     set bottom [list metal4 [expr {$side + 1.44}] 0.14 [expr {$side + 1.76}] [expr {$side + 0.26}]]
     return [dict create width [expr {$side + 1.86}] height [expr {$side + 0.4}] \
-        pins [dict create VO [list $top] INN [list $bottom]]]
+        pins [dict create INN [list $top] VO [list $bottom]]]
 }
 
 # A Tcl error stops Magic at its prompt, which make would take for a hang: report and quit.
@@ -1095,7 +1230,7 @@ if {[catch {
     # nine trunks of 1.2 um pitch between the trees and the analog row
     set first_track [expr {$trees_top + 1.6}]
     set row_y [expr {$first_track + 9 * 1.2 + 0.7}]
-    set pnp_x 6.0
+    set pnp_x 4.8
     set res_x 48.0
     # the capacitor fills the corner right of the trees, under the channel
     set cff_x [expr {[dict get $trees width] + 3.0}]
@@ -1125,7 +1260,8 @@ if {[catch {
     set res_mid_x [expr {$res_x + [dict get $res width] / 2.0}]
     set track $first_track
     foreach {net pins} [list \
-        VSS [list [pin_at trees VSS 0] [pin_at decoder VSS 0 0 -1.4] [pin_at pnp VSS 1] [pin_at res VSS 0]] \
+        VSS [list [pin_at trees VSS 0] [pin_at decoder VSS 0 0 -1.4] [pin_at pnp VSS 0] [pin_at pnp VSS 1] \
+               [pin_at res VSS 0]] \
         VDD [list [pin_at trees VDD 0] [pin_at decoder VDD 0 0 2.6]] \
         VBE2 [list [pin_at trees VBE2 0] [pin_at pnp VBE2 0 0 0 [lindex [pin_at trees VBE2 0] 1]] \
                    [pin_at res VBE2 2 [expr {6.0 - $res_mid_x + $res_x}]]] \

@@ -57,8 +57,30 @@ sheet.device("pnp_05v5", "Q3", ["VSS", "VSS", "VBE3"], 1100, 1500, "model=pnp_05
 LOW_BITS = 4
 GROUP = 2 ** LOW_BITS
 GROUPS = TAPS // GROUP
+
+# Decoder devices are L 0.4: a minimum-length pfet_01v8 leaks 15 nA at ff, 125 C, and the
+# sum moved the core's supply current with the code.
+DECODE_LENGTH = 0.4
+DECODE_P = 0.42
+DECODE_N = 0.5
+
+
+def inverter(name, output, input, x, y, note=""):
+    sheet.mos("pfet_01v8", f"{name}p", output, input, "VDD", "VDD", x, y, DECODE_P, DECODE_LENGTH, note)
+    sheet.mos("nfet_01v8", f"{name}n", output, input, "VSS", "VSS", x, y + 100, DECODE_N, DECODE_LENGTH)
+
+
+def nand(name, output, inputs, x, y, note=""):
+    stack = [output, *(f"{name}_stack{index}" for index in range(1, len(inputs))), "VSS"]
+    for index, input in enumerate(inputs):
+        sheet.mos("pfet_01v8", f"{name}p{index}", output, input, "VDD", "VDD", x + 100 * index, y, DECODE_P,
+                  DECODE_LENGTH, note if index == 0 else "")
+        sheet.mos("nfet_01v8", f"{name}n{index}", stack[index], input, stack[index + 1], "VSS", x + 100 * index,
+                  y + 100, DECODE_N, DECODE_LENGTH)
+
+
 for bit in range(BITS):
-    sheet.inverter(f"MI{bit}", f"r2_bar{bit}", f"r2[{bit}]", 1200 + 100 * bit, 600, note="minimum, static pin" if bit == 0 else "")
+    inverter(f"MI{bit}", f"r2_bar{bit}", f"r2[{bit}]", 1200 + 100 * bit, 600, note="L 0.4, static pin" if bit == 0 else "")
 
 
 def decode(name, bits, x, y, note):
@@ -66,13 +88,13 @@ def decode(name, bits, x, y, note):
         inputs = [f"r2[{bit}]" if (line >> place) & 1 else f"r2_bar{bit}" for place, bit in enumerate(bits)]
         left = x + 100 * (len(bits) + 1) * (line % 8)
         top = y + 300 * (line // 8)
-        sheet.nand(f"M{name}{line}", f"{name}_bar{line}", inputs, left, top, note=note if line == 0 else "")
-        sheet.inverter(f"M{name}{line}i", f"{name}{line}", f"{name}_bar{line}", left + 100 * len(bits), top,
-                       note="minimum, static line" if line == 0 else "")
+        nand(f"M{name}{line}", f"{name}_bar{line}", inputs, left, top, note=note if line == 0 else "")
+        inverter(f"M{name}{line}i", f"{name}{line}", f"{name}_bar{line}", left + 100 * len(bits), top,
+                 note="L 0.4, static line" if line == 0 else "")
 
 
-decode("tap_select", range(LOW_BITS), 2200, 600, "minimum NAND, static line")
-decode("group_select", range(LOW_BITS, BITS), 2200, 1300, "minimum NAND, static line")
+decode("tap_select", range(LOW_BITS), 2200, 600, "L 0.4 NAND, static line")
+decode("group_select", range(LOW_BITS, BITS), 2200, 1300, "L 0.4 NAND, static line")
 
 # The switches are lvt transmission gates. In the cold at low supply the NMOS is subthreshold
 # with its source at VBE level and its body at VSS, and the PMOS carries the tap. The PMOS
@@ -102,9 +124,10 @@ tree(["r1_top", *(f"tap{index}" for index in range(1, TAPS - 1)), "r1_bottom"], 
 tree(["VBE2"] * TAPS, "INP", "match", 1200, 2900)
 
 # feedforward from VO to INN: above the tree's pole the loop is closed by this divider
-# with the pair's gate capacitance, so the switch resistance at -40 C costs no phase
-sheet.device("cap_mim_m3_1", "CFF", ["VO", "INN"], 1200, 3900, "W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X",
-             note="0.52 pF, a fifth of the pair's gate")
+# with the pair's gate capacitance, so the switch resistance at -40 C costs no phase.
+# The bottom plate couples to the substrate, so it is on VO, the driven node.
+sheet.device("cap_mim_m3_1", "CFF", ["INN", "VO"], 1200, 3900, "W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X",
+             note="0.52 pF, a fifth of the pair's gate; top plate INN")
 
 here = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent)
 sheet.write(here / "kuijk_core.sch")

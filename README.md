@@ -86,11 +86,11 @@ other five cells are not drawn and are simulated from their schematics.
 
 | Part | Drawn as | Size (um) |
 |---|---|---|
-| bipolar array | 5 x 6 grid of pnp_05v5_W3p40L3p40 at the kit's 6.44 um pitch: Q1 Q1 Q1 Q1 above and below D Q2 Q3 D, in a ring of dummies; bases tied to the collector rings | 38.9 x 32.5 |
+| bipolar array | 5 x 6 grid of pnp_05v5_W3p40L3p40 at the kit's 6.44 um pitch: Q1 Q1 Q1 Q1 above and below D Q2 Q3 D, in a ring of dummies; metal1 straps over every collector ring, out on all four sides to a metal1 band that joins VSS at both lower corners; each active unit's base on a metal3 line of its own to one point between Q2 and Q3 (doc/pnp_array_resistance.md) | 41.3 x 34.9 |
 | resistor array | 39 strips of res_high_po W 1, L 20 in one guard ring, mirrored about the middle R2a unit, end dummies, series links on metal2 tracks above and below | 58.9 x 34.7 |
 | tap string and trees | 8 rows: string row (16 units W 2, L 1 sharing heads, 3 um pitch), tree leaves, an n-well with both trees' PMOS, match leaves; group gates at the right | 79.0 x 111.6 |
-| decoder | 7 input inverters, 16 NAND4 and 8 NAND3 with their inverters in two mirrored rows, outputs on a 1 um metal2 bus into the trees | 58.6 x 12.8 |
-| feedforward capacitor | cap_mim_m3_1, 16 x 16 um, VO on the top plate, in the corner right of the trees below the channel | 17.9 x 16.4 |
+| decoder | 7 input inverters, 16 NAND4 and 8 NAND3 with their inverters in two mirrored rows, every device L 0.4 (PMOS W 0.42, NMOS W 0.5), outputs on a 1 um metal2 bus into the trees | 58.6 x 12.8 |
+| feedforward capacitor | cap_mim_m3_1, 16 x 16 um, INN on the top plate and VO on the metal3 bottom plate, in the corner right of the trees below the channel | 17.9 x 16.4 |
 
 The parts are joined by metal4 risers onto metal3 trunks in a channel between the trees and the
 analog row, and the script checks the routed shapes of different nets for spacing before it
@@ -165,16 +165,19 @@ Two commands do all the set-up, from a clone with the tools below installed:
     make test     # netlists, runs the Python tests and signoff run on each configuration in signoff/
 
 `.ci/run` installs the Python packages and any missing system package, then runs `make test` and
-prints signoff/pending. Other targets, of which the last two are longer sweeps outside the test
+prints signoff/pending. Other targets, of which the last three are longer runs outside the test
 target:
 
     make layout             # draws the core into build/layout (make and make test do this too)
     make layout-png         # redraws doc/plots/kuijk_core_layout.png from that GDS
     make crossings          # dcop, psrr, pm_core, pm_boot and startup at runs/crossings.toml's corners
     make startup-mismatch   # startup over 30 mismatch samples at ss_1v62_m40, -40 C
+    make array-resistance   # resistive extraction of the bipolar array's ground, doc/pnp_array_resistance.md
 
 Each sweep writes its record, doc/crossings.md or doc/startup_mismatch.md, through doc/records.py from
-the run folders it leaves in build/.
+the run folders it leaves in build/. The array's record, doc/pnp_array_resistance.md, is written by
+doc/pnp_array_resistance.py, which draws the array before its ground straps from the layout script
+at an earlier commit, so it needs the git history.
 
 ## Tools
 
