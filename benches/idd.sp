@@ -1,6 +1,11 @@
-* idd: average supply current once settled after a supply ramp, mid-scale codes
+* idd: average supply current once settled after a supply ramp, mid-scale codes unless code_set says
 .include ../netlist/pepvgoref.spice
-.param r2code=64 r4code=128 r5code=16 atb_code=0
+* code_set 0: every trim code at zero, 1: mid-scale, 2: full scale
+.param code_set=1
+.param r2code={code_set < 0.5 ? 0 : code_set < 1.5 ? 64 : 127}
+.param r4code={code_set < 0.5 ? 0 : code_set < 1.5 ? 128 : 255}
+.param r5code={code_set < 0.5 ? 0 : code_set < 1.5 ? 16 : 31}
+.param atb_code=0
 .csparam vdd={vdd}
 Vdd vdd 0 DC {vdd}
 .options klu

@@ -61,6 +61,13 @@ hand-written SPICE.
 VREF is no reference while atb_sel changes: the meter's capacitance is dumped onto the selected
 node, and VREF recovers within about 10 us.
 
+VREF is the summer's output node behind R4, about 160 kOhm, and takes quiet gate loads only: the
+gates of bias devices whose drains do not swing, 5 pF in all, as every bench loads it. A gate whose
+drain switches couples back through its overlap capacitance. A 1 pF gate with 0.2 pF to a drain
+that swings 0 to 1.8 V at 1 MHz ripples VREF by 71.7 mV peak to peak at tt (vref_load bench,
+`signoff sim signoff/pepvgoref.toml vref_load --corner tt`, extracted core). Switching loads such
+as the CDR's and the laser driver's bias need the buffered output, which is later work.
+
 ## Trim
 
 The trim reads only VREF and ATB, so the same procedure runs on a tester, with two insertions and
