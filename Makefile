@@ -45,12 +45,22 @@ signoff: netlists layout
 	signoff run $(CONFIG)
 
 # runs outside CI, recorded in doc/
-CROSSING_BENCHES := dcop psrr pm_core pm_boot startup
-# every bench at every corner of runs/crossings.toml, in place of each row's own corners
-CROSSING_CORNERS := $(shell python3 -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb")).get("corner", [])))' signoff/pepvgoref.limits.toml runs/crossings.toml)
+# Trim, the operating point and PSRR run at the grid of runs/crossings.toml (every process corner at
+# both supply ends and both temperature ends), and the loops and start-up at the crossing cases.
+CROSSING_GRID := $(foreach process,tt ss ff sf fs,$(foreach supply,1v62 1v98,$(foreach temp,m40 125,$(process)_$(supply)_$(temp))))
+CROSSING_CASES := tt ss_1v62_m40 ff_1v98_125 ff_1v62_m40 ff_1v62_125 sf_1v62_125 fs_1v62_125 ss_1v62_125 \
+	ss_1v55_m40 ss_1v62_m40_rlow ff_1v62_125_rhigh ss_1v62_125_rhigh
+CROSSING_JOBS := 6
+empty :=
+comma := ,
+listed = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 
+# Without --samples 0 the trim would also run the 30 samples of the mismatch rows at every corner.
 crossings: netlists layout
-	-signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	rm -rf build/crossings
+	-signoff sim runs/crossings.toml trim --samples 0 --corner $(call listed,$(CROSSING_GRID)) --out build/crossings/trim -j $(CROSSING_JOBS)
+	-signoff sim runs/crossings.toml dcop psrr --samples 0 --corner $(call listed,$(sort $(CROSSING_GRID) $(CROSSING_CASES))) --out build/crossings/op -j $(CROSSING_JOBS)
+	-signoff sim runs/crossings.toml pm_core pm_boot startup --samples 0 --corner $(call listed,$(CROSSING_CASES)) --out build/crossings/loops -j $(CROSSING_JOBS)
 	python3 doc/records.py crossings build/crossings
 
 startup-mismatch: netlists layout

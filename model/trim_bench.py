@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""trim: fits VGO at this corner, trims the transistors from VREF and ATB alone, and takes the box TC."""
+"""trim: fits VGO on a nominal device at this corner, trims the transistors from VREF and ATB alone, and takes the box TC."""
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -48,17 +49,43 @@ NODESET = {
     "xdut.xloops.xsummer.pc": "{vdd-0.639}", "xdut.xloops.xsummer.vcp": "{vdd-0.640}",
 }
 
-FIT_DECK = """* VGO fit at {corner}: one pnp_05v5_W3p40L3p40 at a constant 4 uA
+FIT_DECK = """* VGO fit at {corner}: one nominal pnp_05v5_W3p40L3p40 at a constant 4 uA
 .include "{header}"
 Icharacter 0 character 4u
 Xcharacter 0 0 character sky130_fd_pr__pnp_05v5_W3p40L3p40
 .end
 """
 
+# signoff's header turns the kit's mismatch on in a sample run with this parameter
+MISMATCH_SWITCH = re.compile(r"^(\s*\.param\s+mc_mm_switch\s*=\s*)\S+[ \t]*$", re.I | re.M)
+
 
 def fit_constant_current(temps_c, vbe):
     """VGO and eta of the pnp from a sweep at a constant current, so x = 0."""
     return fit_vbe(temps_c, vbe, t0_c=ROOM, x=0.0)
+
+
+def nominal_header(text):
+    """The header with the kit's mismatch switched off. A tester has no VGO of its own part, so
+    every sample is trimmed to the VGO of a nominal device at the same corner."""
+    found = MISMATCH_SWITCH.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the header sets MC_MM_SWITCH {len(found)} times, so the VGO fit cannot "
+                         "turn mismatch off")
+    return MISMATCH_SWITCH.sub(r"\g<1>0", text)
+
+
+def write_decks(folder, header, netlist, vdd, corner=""):
+    """The trim deck on the run's own header, and the fit deck on a copy with mismatch off."""
+    header = pathlib.Path(header)
+    deck = folder / "trim.cir"
+    deck.write_text(DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT, vdd=vdd,
+                                nodeset="".join(f".nodeset v({node})={value}\n" for node, value in NODESET.items())))
+    fit_header = folder / "fit_header.spice"
+    fit_header.write_text(nominal_header(header.read_text()))
+    fit_deck = folder / "fit.cir"
+    fit_deck.write_text(FIT_DECK.format(corner=corner, header=fit_header))
+    return deck, fit_deck
 
 
 def deck_commands(path):
@@ -118,10 +145,12 @@ class Chip:
         for line in self.live:
             self.session.command(line)
         if self.session.value("live") != 1.0:
+            value = self.session.value
             raise SimulationError(f"the reference is not live at {self.temperature} C, codes {self.codes}: "
-                                  f"branch {self.session.value('core_branch_ua'):.3g} uA, "
-                                  f"VREF {self.session.value('live_vref_v'):.4f} V, "
-                                  f"inputs {self.session.value('inputs_mv'):.3g} mV")
+                                  f"branch {value('core_branch_ua'):.3g} uA, VREF {value('live_vref_v'):.4f} V, "
+                                  f"inputs {value('inputs_mv'):.3g} mV, I3 {value('i3_ua'):.3g} uA against "
+                                  f"VREF/R5 {value('vref_r5_ua'):.3g} uA, summer tail {value('tail_ua'):.3g} uA "
+                                  f"against {value('tail_nominal_ua'):.3g} uA")
 
     def _read(self, select, node):
         self._pins("atb_sel", SELECT_BITS, select)
@@ -164,13 +193,8 @@ def run(chip, vgo, temps=SWEEP_TEMPS):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    deck = folder / "trim.cir"
-    deck.write_text(DECK.format(corner=corner, header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
-                                nodeset="".join(f".nodeset v({node})={value}\n" for node, value in NODESET.items())))
-    fit_deck = folder / "fit.cir"
-    fit_deck.write_text(FIT_DECK.format(corner=corner, header=os.environ["SIGNOFF_HEADER"]))
+    deck, fit_deck = write_decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                                 os.environ.get("SIGNOFF_CORNER", ""))
 
     chip = Chip(folder, vdd)
     fit = chip.fit(fit_deck)
@@ -183,6 +207,9 @@ def main():
         chip.close()
     for name, value in lines:
         print(f"{name} = {value:.7g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # the search stops at the first point that fails the live test, so a finished trim was live throughout
+    print("live = 1")
 
 
 if __name__ == "__main__":

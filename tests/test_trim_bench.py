@@ -1,4 +1,6 @@
+import os
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -6,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import live_standin  # noqa: E402
 import trim_bench  # noqa: E402
 from standin_chip import StandInChip  # noqa: E402
 from pepvgoref_model import box_tc_ppm, vbe_model  # noqa: E402
@@ -68,3 +71,92 @@ def test_missing_included_file_fails(tmp_path):
 def test_missing_live_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         trim_bench.live_commands(tmp_path / "op_live.spice")
+
+
+HEADER = """* tt sample 3
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.option seed=3
+.temp 27
+"""
+
+
+def test_fit_runs_on_a_nominal_device(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    deck, fit_deck = trim_bench.write_decks(tmp_path, header, tmp_path / "cells.spice", 1.8, "tt sample 3")
+    # the sample keeps its own draw; the fit's header is the same but for the switch
+    assert f'.include "{header}"' in deck.read_text()
+    fit_header = tmp_path / "fit_header.spice"
+    assert f'.include "{fit_header}"' in fit_deck.read_text()
+    assert fit_header.read_text() == HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
+    assert header.read_text() == HEADER
+
+
+def test_nominal_header_keeps_a_nominal_run():
+    nominal = HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
+    assert trim_bench.nominal_header(nominal) == nominal
+    assert ".param mc_mm_switch = 0" in trim_bench.nominal_header(HEADER.replace("MC_MM_SWITCH=1", "mc_mm_switch = 1"))
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".param MC_MM_SWITCH=1\n", ""),
+                                    HEADER.replace(".param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=1\n" * 2),
+                                    HEADER.replace("MC_MM_SWITCH", "MC_MM_SWITCHED")])
+def test_a_header_without_one_switch_fails(header):
+    with pytest.raises(ValueError, match="MC_MM_SWITCH"):
+        trim_bench.nominal_header(header)
+
+
+def test_the_bench_stops_on_a_header_without_the_switch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".param MC_MM_SWITCH=1\n", ""))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_CORNER="tt")
+    result = subprocess.run([sys.executable, str(trim_bench.ROOT / "model" / "trim_bench.py")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "Error: trim bench:" in result.stdout and "MC_MM_SWITCH" in result.stdout
+    assert not (tmp_path / "fit.cir").exists()
+
+
+def test_the_session_runs_every_line_of_the_live_test():
+    commands = trim_bench.live_commands()
+    for piece in ("branch_current.spice", "i3_current.spice", "tail_current.spice"):
+        lines = trim_bench.deck_commands(trim_bench.ROOT / "benches" / piece)
+        assert lines and all(line in commands for line in lines), piece
+    assert not any(line.lower().startswith(".include") for line in commands)
+    assert [line for line in commands if line.startswith("echo")] == [
+        line for line in trim_bench.deck_commands(trim_bench.ROOT / "benches" / "op_live.spice")
+        if line.startswith("echo")]
+
+
+@pytest.fixture(scope="module")
+def session_chip(tmp_path_factory):
+    # libngspice is loaded once for the module, as the trim bench loads it once for a run
+    folder = tmp_path_factory.mktemp("session")
+    chip = trim_bench.Chip(folder, 1.8)
+    yield chip, folder
+    chip.close()
+
+
+def test_the_session_judges_the_stand_in_as_the_benches_do(session_chip):
+    chip, folder = session_chip
+    chip.load(live_standin.write(folder / "live.cir", i3=3.6e-6, control=False))
+    chip.set_temperature(27.0)
+    assert chip.vref() == pytest.approx(1.12, abs=1e-9)
+    value = chip.session.value
+    assert value("live") == 1
+    assert value("i3_ua") == pytest.approx(3.6, rel=1e-3)
+    assert value("vref_r5_ua") == pytest.approx(4.0, rel=1e-4)
+    assert value("tail_ua") == pytest.approx(live_standin.tail_nominal() * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, name", [({"tail": 0.0}, "tail_ua"), ({"i3": 0.0}, "i3_ua")])
+def test_the_session_stops_on_a_dead_block(session_chip, case, name):
+    chip, folder = session_chip
+    chip.load(live_standin.write(folder / "dead.cir", control=False, **case))
+    chip.set_temperature(27.0)
+    with pytest.raises(trim_bench.SimulationError, match="I3 .* summer tail"):
+        chip.vref()
+    assert chip.session.value(name) == pytest.approx(0.0, abs=1e-3)
