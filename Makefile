@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/kuijk_core.toml
 LAYOUT := build/layout/kuijk_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png main test pytest signoff pending crossings startup-mismatch array-resistance clean
+.PHONY: all netlists layout layout-png main test pytest signoff pending crossings idd-codes startup-mismatch array-resistance clean
 all: main
 
 netlists: $(NETLISTS)
@@ -62,6 +62,11 @@ crossings: netlists layout
 	-signoff sim runs/crossings.toml dcop psrr --samples 0 --corner $(call listed,$(sort $(CROSSING_GRID) $(CROSSING_CASES))) --out build/crossings/op -j $(CROSSING_JOBS)
 	-signoff sim runs/crossings.toml pm_core pm_boot startup --samples 0 --corner $(call listed,$(CROSSING_CASES)) --out build/crossings/loops -j $(CROSSING_JOBS)
 	python3 doc/records.py crossings build/crossings
+
+# supply current at ff, 1.98 V, 125 C with every code at zero, mid-scale and full scale: decoder leakage
+idd-codes: netlists layout
+	-signoff sim $(CONFIG) idd --samples 0 --corner ff_1v98_125 --at code_set=0,1,2 --out build/idd_codes -j 3
+	python3 doc/records.py idd_codes build/idd_codes
 
 startup-mismatch: netlists layout
 	-signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch

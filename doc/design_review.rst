@@ -321,3 +321,79 @@ from the extracted core (capacitance only) unless a row says otherwise.
        extracted core, 2026-12-25).
      - tc_trimmed_mismatch and vref_trimmed_mismatch (trim bench, 30 samples).
 
+
+Third review
+------------
+
+The drawn core was then read and rerun by reviewers at corners and events that the locked file
+leaves out: the kit's skewed process corners, supply dips, the array's ground, mode changes and
+the current budget. Each case was reproduced here before it was mended, unless the row says it
+was an estimate. Figures are from the extracted core with the other cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - ss_1v62_m40, -40 C: a dip of the supply to 0 V for 2 us (100 ns edges) overshot VREF by
+       25.6 % (startup bench with the dips, before the fix). The pass gate comes back near VDD
+       with I3 at zero while VBE2 is up, and the summer amplifies the missing VBE3.
+     - high
+     - The bootstrap's I3-low sense drives an inverter whose output I3_LOW holds the summer's
+       n-cell off (MH on the tails' gate) whenever I3 is below about half its value, after a
+       dip as at power-up (doc/notes/supply_dip.md).
+     - The startup bench runs the ramp and then dips to 0 V and to 1.0 V for 2 us in every
+       case, so the rows startup and startup_overshoot judge the worst of the three events.
+   * - DR24
+     - The 30 collector rings joined only in local interconnect, one of four VSS pads routed;
+       estimated 130 uV from Q2's base to Q1's average at ff, 125 C.
+     - medium (estimated)
+     - Metal1 straps over every collector ring into a VSS band around the array, joined to the
+       VSS trunk at both lower corners; each active base on its own metal3 line to a star point.
+       The resistive extraction found the estimate high: 6.07 uV before the straps, 1.20 uV
+       after (Q2 - Q3: 0.47 and 0.32 uV).
+     - `make array-resistance`, recorded in doc/pnp_array_resistance.md (Magic extresist of the
+       array alone at ff_1v98_125 currents, outside CI); lvs and drc in
+       signoff/kuijk_core.toml.
+   * - DR25
+     - The feedforward MIM's bottom plate, 293 um2 of metal3 over field, sat on INN.
+     - low (estimated)
+     - Bottom plate on VO, top plate on INN. INN's capacitance to VSS fell from 15.7 to 9.5 fF
+       and its wiring total from 61.1 to 55.0 fF (extraction of kuijk_core before and after).
+     - The extraction that every row runs on; pm_core.
+   * - DR29
+     - The mismatch samples each trimmed to the VGO of their own characterisation PNP.
+     - medium
+     - The trim bench fits VGO on a copy of the corner's header with MC_MM_SWITCH at 0, so every
+       sample aims at the nominal device's VGO, as a tester would. Over three samples at tt the
+       target moved by at most 0.08 mV and no code changed; vref_err_mv moved from 0.189,
+       0.105 and 0.003 to 0.112, 0.106 and 0.053 mV (trim at tt, --samples 3).
+     - tc_trimmed_mismatch and vref_trimmed_mismatch (trim, 30 samples); tests/test_trim_bench.py
+       checks that the fit's header has mismatch off and that a header without the switch fails.
+   * - DR30
+     - With the summer's tails tied off, dcop at tt read VREF 1.1129 V with the core live, so the
+       live test passed a dead summer.
+     - low
+     - The live test also asks for I3 within 30 % of VREF/R5 and the summer's tail above half of
+       1.22 VT over one unit (doc/notes/live_test_summer.md).
+     - tests/test_live.py on a stand-in; the planted fault summer_bias_swapped (the summer's NB
+       and HOLD swapped in the top level) must fail vref_untrimmed_typ, and dcop at tt reads
+       the tail at 1.8e-5 uA with it.
+   * - DR31
+     - tt: a 1 pF gate on VREF with 0.2 pF to a drain switching 0 to 1.8 V at 1 MHz ripples
+       VREF by 71.7 mV peak to peak.
+     - low
+     - The README states that VREF takes quiet gate loads of up to 5 pF and what a switching
+       gate does. Switching loads wait for the buffered output.
+     - vref_load bench (no row).
+   * - DR32
+     - Rows DR3 and DR4 described a procedure and a figure that the code did not have.
+     - low
+     - DR3 now describes the r4 pick onto VREF80(c) + d(c) T1/T0 and DR4 the pass count and its
+       error.
+     - Reading the rows against model/pepvgoref_model/procedure.py and model/trim_bench.py.

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the records of the longer runs, doc/crossings.md and doc/startup_mismatch.md, from
-the run folders that make crossings and make startup-mismatch leave in build/.
+"""Writes the records of the longer runs, doc/crossings.md, doc/idd_codes.md and
+doc/startup_mismatch.md, from the run folders that make crossings, make idd-codes and make
+startup-mismatch leave in build/.
 
     python3 doc/records.py crossings [RUN]
+    python3 doc/records.py idd_codes [RUN]
     python3 doc/records.py startup_mismatch [RUN]
 """
 
@@ -22,12 +24,19 @@ RECORDS = {
         "source": "`make crossings` (signoff sim of runs/crossings.toml; kuijk_core extracted from its layout, the other cells from their schematics)",
         "figures": {
             "trim": ["tc_ppm", "vref_err_mv", "r5_code", "r2_final_code", "r4_code"],
-            "dcop": ["vref_v", "vref_line_mv", "tail_margin_mv"],
+            "dcop": ["vref_v", "vref_line_mv", "tail_margin_mv", "boot_pass_margin_mv", "boot_cascode_margin_mv"],
             "psrr": ["psrr_dc_db", "psrr_100k_db"],
             "pm_core": ["pm_deg"],
             "pm_boot": ["pm_deg"],
             "startup": ["t_settle_us", "vref_overshoot_pct"],
         },
+    },
+    "idd_codes": {
+        "run": "build/idd_codes",
+        "title": "Supply current over the trim codes",
+        "source": "`make idd-codes` (signoff sim of the idd bench at ff_1v98_125 with every code at zero, "
+                  "mid-scale and full scale; kuijk_core extracted from its layout, the other cells from their schematics)",
+        "figures": {"idd": ["r2_code", "r4_code", "r5_code", "idd_ua"]},
     },
     "startup_mismatch": {
         "run": "build/startup_mismatch",

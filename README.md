@@ -36,9 +36,9 @@ there.
 | kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces. Two levels of lvt transmission gates take the r2 tap to INN: r2[3:0] picks a tap in each group of 16 and r2[6:4] picks the group, decoded by NAND gates in the cell. INP reaches VBE2 through a copy of the same gates, so both inputs see the same switches and the same leakage. A 0.52 pF capacitor from VO to INN closes the loop above the trees' pole. |
 | core_ota | Two-stage OTA, nfet_01v8_lvt pair (W 320, L 2, sized for its offset against r2's range) with lvt cascodes on a tail of 4 uA at a tenth of the NB unit's current density, lvt PMOS output stage driving VO. It is compensated through the cascode (current-buffer), so the output PMOS's gate follows VDD above the dominant pole. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal, and it pulls the output gate only down to a reference, which limits the kick's current to about 10 uA. |
 | summer | Degenerated lvt pair (W 80, L 4) feeding a weak-inversion PMOS mirror with cascodes on both sides; its diode side is split in two halves so that the cascodes keep their headroom at fast, 125 C and 1.62 V. Its output current flows into VREF through R4 from VO. r4[7:0] trims R3 through a graded ladder. The tails copy an n-cell with a start-up switch that pulls one NB unit from it until the cell's own copy outruns it; the PMOS cascode bias runs from NB, so it is up before the tails. |
-| bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device, with a cascoded M = 1 mirror for I3 whose two drains sit alike. Its compensation capacitor runs from the pass gate to VDD. r5[4:0] trims R5 at its foot. While a 1/16 copy of the pass current shows I3 below about half its value, four NB units help the OTA pull the pass gate, so VBE3 is up before the summer amplifies VBE2 - VBE3. |
+| bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device (W 192, L 4), with a cascoded M = 1 mirror for I3 whose two drains sit alike, each device 0.1 V above its vdsat at both temperature ends. Its compensation capacitor runs from the pass gate to VDD. r5[4:0] trims R5 at its foot. While a 1/16 copy of the pass current shows I3 below about half its value, four NB units help the OTA pull the pass gate, and the flag I3_LOW holds the summer off, so VBE3 is up before the summer amplifies VBE2 - VBE3, at power-up and after a supply dip alike. |
 | bias | Weak-inversion beta multiplier on res_high_po with its start-up; NB is the gate line of the NMOS unit (W 2, L 4, 1 uA at tt, 27 C), SU the tail current of the kick's sense pair. |
-| atb_mux | Three matched transmission gates (nfet_01v8 W 2 L 1, pfet_01v8 W 5 L 0.15) from VBE2, VBE3 and VO to ATB, with their decode. Each node sees exactly one gate, selected or not, so VBE2 and VBE3 carry the same load. atb_sel = 0 opens every gate and holds ATB at VSS through a weak NMOS. No static current. |
+| atb_mux | Three matched transmission gates (nfet_01v8 W 2 L 1, pfet_01v8 W 5 L 0.15) from VBE2, VBE3 and VO to ATB, with their decode at L 1 so that it hardly leaks when hot. Each node sees exactly one gate, selected or not, so VBE2 and VBE3 carry the same load. atb_sel = 0 opens every gate and holds ATB at VSS through a weak NMOS. No static current. |
 
 The leaf cells are xschem schematics in xschem/. Five of them are typed out by a script of their
 own beside them (kuijk_core.py, core_ota.py, summer.py, bootstrap.py, atb_mux.py, all built on
@@ -177,7 +177,9 @@ target:
 
     make layout             # draws the core into build/layout (make and make test do this too)
     make layout-png         # redraws doc/plots/kuijk_core_layout.png from that GDS
-    make crossings          # dcop, psrr, pm_core, pm_boot and startup at runs/crossings.toml's corners
+    make crossings          # trim, dcop and psrr at every process corner, supply end and temperature end; loops and start-up at the crossing cases
+    make code-steps         # VREF's glitch and settling when r2, r4 or r5 steps by one code
+    make idd-codes          # supply current at ff, 1.98 V, 125 C with every code at zero, mid-scale and full scale
     make startup-mismatch   # startup over 30 mismatch samples at ss_1v62_m40, -40 C
     make array-resistance   # resistive extraction of the bipolar array's ground, doc/pnp_array_resistance.md
 
