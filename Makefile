@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/kuijk_core.toml
 LAYOUT := build/layout/kuijk_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png main test pytest signoff pending crossings startup-mismatch clean
+.PHONY: all netlists layout layout-png main test pytest signoff pending crossings startup-mismatch code-steps clean
 all: main
 
 netlists: $(NETLISTS)
@@ -56,6 +56,11 @@ crossings: netlists layout
 startup-mismatch: netlists layout
 	-signoff sim runs/startup_mismatch.toml startup --corner ss_1v62_m40 --out build/startup_mismatch
 	python3 doc/records.py startup_mismatch build/startup_mismatch
+
+# r2 63 to 64, r4 127 to 128 and r5 15 to 16 while running
+code-steps: netlists layout
+	-signoff sim $(CONFIG) code_step --corner tt,ss_1v62_m40,ff_1v98_125 --at step=2,4,5 --out build/code_steps
+	python3 doc/records.py code_steps build/code_steps
 
 pending:
 	@echo "signoff/pending:"

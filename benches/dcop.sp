@@ -1,5 +1,5 @@
 * dcop: VREF at mid-scale codes, its live test, its move from 1.62 V to this supply, and the
-* headroom of the core OTA's tail
+* headroom of the core OTA's tail and of the summer's mirror
 .include ../netlist/pepvgoref.spice
 .param r2code=64 r4code=128 r5code=16 atb_code=0
 .csparam vdd={vdd}
@@ -17,6 +17,24 @@ set live_here = $&live
 * The tail's drain less its vdsat is how far the input common-mode floor lies below VBE2.
 let tail_margin = (v(xdut.xloops.xota.tail) - @m.xdut.xloops.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 echo "tail_margin_mv = $&tail_margin"
+
+* summer mirror headroom; the kit reports PMOS vgs, vds and vdsat as positive magnitudes
+set summer = xdut.xloops.xsummer
+let mirror_vsg = @m.{$summer}.xm3.msky130_fd_pr__pfet_01v8_lvt[vgs]*1e3
+let mx_vsd = @m.{$summer}.xmx.msky130_fd_pr__pfet_01v8_lvt[vds]*1e3
+let mxc_vsd = @m.{$summer}.xmxc.msky130_fd_pr__pfet_01v8_lvt[vds]*1e3
+let m5_margin = (@m.{$summer}.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.{$summer}.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+if $live_here
+  echo "summer_mirror_vsg_mv = $&mirror_vsg"
+  echo "summer_mx_vsd_mv = $&mx_vsd"
+  echo "summer_mxc_vsd_mv = $&mxc_vsd"
+  echo "summer_m5_margin_mv = $&m5_margin"
+else
+  echo "summer_mirror_vsg_mv = failed"
+  echo "summer_mx_vsd_mv = failed"
+  echo "summer_mxc_vsd_mv = failed"
+  echo "summer_m5_margin_mv = failed"
+end
 
 * the same point at 1.62 V, the lowest specified supply
 alter vdd dc=1.62

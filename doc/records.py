@@ -33,6 +33,14 @@ RECORDS = {
                   "30 fixed-seed samples; kuijk_core extracted from its layout, the other cells from their schematics)",
         "figures": {"startup": ["vref_final_v", "t_settle_us", "vref_overshoot_pct"]},
     },
+    "code_steps": {
+        "run": "build/code_steps",
+        "title": "Code steps",
+        "source": "`make code-steps` (signoff sim of the code_step bench at tt, ss_1v62_m40 and ff_1v98_125, "
+                  "step 2 for r2 63 to 64, 4 for r4 127 to 128, 5 for r5 15 to 16; kuijk_core extracted from its "
+                  "layout, the other cells from their schematics)",
+        "figures": {"code_step": ["vref_step_mv", "glitch_mv", "settle_us"]},
+    },
 }
 
 

@@ -72,24 +72,37 @@ column(1200, "NMOS cascodes")
 sheet.mos("nfet_01v8_lvt", "MC1", "gd", "vcn", "d1", "VSS", 1200, 0, 32, 4, note="low VGS, keeps pair drains equal")
 sheet.mos("nfet_01v8_lvt", "MC2", "VREF", "vcn", "d2", "VSS", 1200, 120, 32, 4, note="matched to MC1")
 
-# PMOS mirror: the diode side is split in two equal drains. MX's half of the current drops
-# across RL, so that the mirror gate g sits above M5's drain gd. Without that shift M5 has no
-# VDS left at 125 C, where the lvt VSG of the weak-inversion mirror falls below its own VDS.
-column(1600, "PMOS mirror in weak inversion, split diode with level shift, cascoded on both sides")
-sheet.resistor("res_high_po", "RSA0", "qa_1", "VDD", 1600, 0, **UNIT, note="2 units, about 50 mV at 125 C")
-sheet.resistor("res_high_po", "RSA1", "qa", "qa_1", 1600, 80, **UNIT)
-sheet.resistor("res_high_po", "RSB0", "qb_1", "VDD", 1600, 160, **UNIT, note="matched to RSA")
-sheet.resistor("res_high_po", "RSB1", "qb", "qb_1", 1600, 240, **UNIT)
-sheet.mos("pfet_01v8_lvt", "M3", "pa", "g", "qa", "VDD", 1600, 360, 150, 4, note="half of M4, low vdsat")
-sheet.mos("pfet_01v8_lvt", "MX", "px", "g", "qa", "VDD", 1600, 480, 150, 4, note="other half, feeds RL")
-sheet.mos("pfet_01v8_lvt", "M4", "pb", "g", "qb", "VDD", 1600, 600, 300, 4, note="W/L 75: vdsat 80 mV at 125 C")
-sheet.mos("pfet_01v8_lvt", "M5", "gd", "vcp", "pa", "VDD", 1600, 720, 100, 2, note="half of M6")
-sheet.mos("pfet_01v8_lvt", "MXc", "g", "vcp", "px", "VDD", 1600, 840, 100, 2, note="holds MX drain at M3's")
-sheet.mos("pfet_01v8_lvt", "M6", "VREF", "vcp", "pb", "VDD", 1600, 960, 200, 2, note="wide cascode, small vdsat")
-nodes = ["g", *(f"rl{index}" for index in range(1, 14)), "gd"]
-for index in range(14):
+# PMOS mirror: the diode side is split in two equal drains, and RB holds M3, MX and M4 at the
+# same VSD, so MXc has to fit in what MX leaves of the mirror's VSG. The lvt devices sit near
+# moderate inversion so that VSG stays above 0.3 V hot at every process corner, with the gate
+# area of the earlier weak-inversion mirror (W 150, L 4) for matching. The fs corner is tightest
+# (lvt VT 0.12 V at 125 C), so M3, MX and M4 run within a few tens of mV of vdsat there. RL
+# carries MX's half of the current and gives M5 its margin.
+MIRROR = {"width": 40, "length": 15}
+CASCODE = {"width": 100, "length": 2}
+SOURCE_UNITS = 2
+SHIFT_UNITS = 4
+
+column(1600, "PMOS mirror near moderate inversion, split diode with level shift, cascoded on both sides")
+for side, top in (("A", "qa"), ("B", "qb")):
+    nodes = ["VDD", *(f"q{side.lower()}_{index}" for index in range(1, SOURCE_UNITS)), top]
+    for index in range(SOURCE_UNITS):
+        y = 80 * (index + SOURCE_UNITS * (side == "B"))
+        sheet.resistor("res_high_po", f"RS{side}{index}", nodes[index + 1], nodes[index], 1600, y, **UNIT,
+                       note=(f"{SOURCE_UNITS} units" if side == "A" else "matched to RSA") if index == 0 else "")
+y = 80 * 2 * SOURCE_UNITS + 40
+width, length = MIRROR["width"], MIRROR["length"]
+sheet.mos("pfet_01v8_lvt", "M3", "pa", "g", "qa", "VDD", 1600, y, width, length, note="half of M4")
+sheet.mos("pfet_01v8_lvt", "MX", "px", "g", "qa", "VDD", 1600, y + 120, width, length, note="other half, feeds RL")
+sheet.mos("pfet_01v8_lvt", "M4", "pb", "g", "qb", "VDD", 1600, y + 240, 2 * width, length, note="output side")
+width, length = CASCODE["width"], CASCODE["length"]
+sheet.mos("pfet_01v8_lvt", "M5", "gd", "vcp", "pa", "VDD", 1600, y + 360, width, length, note="half of M6")
+sheet.mos("pfet_01v8_lvt", "MXc", "g", "vcp", "px", "VDD", 1600, y + 480, width, length, note="holds MX drain at M3's")
+sheet.mos("pfet_01v8_lvt", "M6", "VREF", "vcp", "pb", "VDD", 1600, y + 600, 2 * width, length, note="output cascode")
+nodes = ["g", *(f"rl{index}" for index in range(1, SHIFT_UNITS)), "gd"]
+for index in range(SHIFT_UNITS):
     sheet.resistor("res_high_po", f"RL{index}", nodes[index + 1], nodes[index], 2000, 80 * index, **UNIT,
-                   note="14 units: 0.17 V shift at 125 C" if index == 0 else "")
+                   note=f"{SHIFT_UNITS} units of level shift" if index == 0 else "")
 
 column(2400, "R4 from VREF to VO")
 nodes = ["VREF", *(f"r4n{index}" for index in range(1, 22)), "VO"]
@@ -119,11 +132,14 @@ bottom = next_node()
 y = piece("3F", node, bottom, FIXED, x, y, note="fixed part, 0.4 unit")
 node = bottom
 
-sets = [("U", UPPER, lambda bit: f"r4[{bit}]", "upper set, on at every code"),
-        ("T", [TOP], lambda bit: "r4[7]", "top bit, continues the upper set"),
-        ("L", LOWER, lambda bit: f"gl{bit}", "lower set, shorted above mid-scale"),
-        ("W", LOWEST, lambda bit: f"gw{bit}", "lowest set, shorted above a quarter")]
-for tag, pieces_by_bit, gate, title in sets:
+# Each switch has a dummy of its own width on its upper node, a MOS capacitor gated by the
+# complement. A switch that opens releases its channel charge into the ladder, and that charge
+# reached the pair's sources unevenly. The dummy takes the same charge back as it turns on.
+sets = [("U", UPPER, lambda bit: f"gu{bit}", lambda bit: f"nr{bit}", "upper set, on at every code"),
+        ("T", [TOP], lambda bit: "gu7", lambda bit: "nr7", "top bit, continues the upper set"),
+        ("L", LOWER, lambda bit: f"gl{bit}", lambda bit: f"nl{bit}", "lower set, shorted above mid-scale"),
+        ("W", LOWEST, lambda bit: f"gw{bit}", lambda bit: f"nw{bit}", "lowest set, shorted above a quarter")]
+for tag, pieces_by_bit, gate, complement, title in sets:
     for bit, pieces in enumerate(pieces_by_bit):
         for index, branches in enumerate(pieces):
             x, y = advance(x, y)
@@ -132,34 +148,40 @@ for tag, pieces_by_bit, gate, title in sets:
             name = f"{tag}{bit}_{index}" if tag != "T" else f"T{index}"
             first = bit == 0 and index == 0
             y = piece(name, node, bottom, branches, x, y, note=title if first else "")
-            switch(f"S{name}", gate(bit) if tag != "T" else "r4[7]", node, bottom, units, x, y,
+            switch(f"S{name}", gate(bit), node, bottom, units, x, y,
                    note="W = 7 um / piece units" if first else "")
+            switch(f"D{name}", complement(bit), node, node, units, x + 200, y,
+                   note="dummy on the complement" if first else "")
             y += 120
             node = bottom
 
-# gates of the lower sets: gl = r4[k] or r4[7], gw = r4[k] or r4[6] or r4[7]
-column(7600, "gates of the lower sets, static CMOS from the pins")
+# r4 decode and switch drivers: gu = r4[k], gl = r4[k] or r4[7], gw = r4[k] or r4[6] or r4[7],
+# and the complements for the dummies. No device here is at minimum length. At ff, 1.98 V and
+# 125 C a pfet_01v8 at L 0.15 leaks about 0.22 uA per um, which made the summer's current follow
+# the code.
+LOGIC = {"width": 0.42, "length": 1}
+
+
+def gate(name, output, inputs, x, y, note=""):
+    """Static CMOS NAND of long devices, an inverter for one input."""
+    stack = [output, *(f"{output}_n{index}" for index in range(1, len(inputs))), "VSS"]
+    for index, input in enumerate(inputs):
+        sheet.mos("pfet_01v8", f"{name}P{index}", output, input, "VDD", "VDD", x + 200 * index, y,
+                  LOGIC["width"], LOGIC["length"], note=note if index == 0 else "")
+        sheet.mos("nfet_01v8", f"{name}N{index}", stack[index], input, stack[index + 1], "VSS", x + 200 * index, y + 100,
+                  LOGIC["width"], LOGIC["length"])
+
+
+column(7600, "r4 decode and switch drivers, long devices")
 for bit in range(BITS):
-    yy = 160 * bit
-    sheet.mos("pfet_01v8", f"MIP{bit}", f"nr{bit}", f"r4[{bit}]", "VDD", "VDD", 7600, yy, 1, 0.15,
-              note="pin inverter" if bit == 0 else "")
-    sheet.mos("nfet_01v8", f"MIN{bit}", f"nr{bit}", f"r4[{bit}]", "VSS", "VSS", 7700, yy, 0.5, 0.15)
+    gate(f"MI{bit}", f"nr{bit}", [f"r4[{bit}]"], 7600, 240 * bit, note="pin inverter" if bit == 0 else "")
+    gate(f"MU{bit}", f"gu{bit}", [f"nr{bit}"], 7800, 240 * bit, note="upper set driver" if bit == 0 else "")
 for bit in range(len(LOWER)):
-    yy = 160 * bit
-    sheet.mos("pfet_01v8", f"MLPa{bit}", f"gl{bit}", f"nr{bit}", "VDD", "VDD", 8000, yy, 1, 0.15,
-              note="nand of the inverted bits" if bit == 0 else "")
-    sheet.mos("pfet_01v8", f"MLPb{bit}", f"gl{bit}", "nr7", "VDD", "VDD", 8100, yy, 1, 0.15)
-    sheet.mos("nfet_01v8", f"MLNa{bit}", f"gl{bit}", f"nr{bit}", f"gl{bit}_n", "VSS", 8200, yy, 1, 0.15)
-    sheet.mos("nfet_01v8", f"MLNb{bit}", f"gl{bit}_n", "nr7", "VSS", "VSS", 8300, yy, 1, 0.15)
+    gate(f"ML{bit}", f"gl{bit}", [f"nr{bit}", "nr7"], 8000, 240 * bit, note="lower set driver" if bit == 0 else "")
+    gate(f"MLC{bit}", f"nl{bit}", [f"gl{bit}"], 8400, 240 * bit, note="its complement" if bit == 0 else "")
 for bit in range(len(LOWEST)):
-    yy = 160 * bit
-    sheet.mos("pfet_01v8", f"MWPa{bit}", f"gw{bit}", f"nr{bit}", "VDD", "VDD", 8600, yy, 1, 0.15,
-              note="three-input nand" if bit == 0 else "")
-    sheet.mos("pfet_01v8", f"MWPb{bit}", f"gw{bit}", "nr6", "VDD", "VDD", 8700, yy, 1, 0.15)
-    sheet.mos("pfet_01v8", f"MWPc{bit}", f"gw{bit}", "nr7", "VDD", "VDD", 8800, yy, 1, 0.15)
-    sheet.mos("nfet_01v8", f"MWNa{bit}", f"gw{bit}", f"nr{bit}", f"gw{bit}_n1", "VSS", 8900, yy, 1.5, 0.15)
-    sheet.mos("nfet_01v8", f"MWNb{bit}", f"gw{bit}_n1", "nr6", f"gw{bit}_n2", "VSS", 9000, yy, 1.5, 0.15)
-    sheet.mos("nfet_01v8", f"MWNc{bit}", f"gw{bit}_n2", "nr7", "VSS", "VSS", 9100, yy, 1.5, 0.15)
+    gate(f"MW{bit}", f"gw{bit}", [f"nr{bit}", "nr6", "nr7"], 8600, 240 * bit, note="lowest set driver" if bit == 0 else "")
+    gate(f"MWC{bit}", f"nw{bit}", [f"gw{bit}"], 9200, 240 * bit, note="its complement" if bit == 0 else "")
 
 # n-cell for the tails
 sheet.text("n-cell for the tails\nThe tails copy this cell, not NB, because n of the lvt devices falls about 8 % from -40 to 125 C.\n"
@@ -204,19 +226,22 @@ sheet.mos("nfet_01v8_lvt", "MN2", "vx", "vx", "VSS", "VSS", 10800, 240, 4, 1, no
 
 # The drop across RB is PTAT like the mirror's vdsat, and sets M4's VDS, so M6 keeps the rest.
 column(11200, "PMOS cascode bias: RB sets VDS of M4 plus RSB, MBP replicates M6")
-nodes = ["VDD", *(f"rb{index}" for index in range(1, 23)), "hb"]
-for index in range(23):
+BIAS_UNITS = 23
+nodes = ["VDD", *(f"rb{index}" for index in range(1, BIAS_UNITS)), "hb"]
+for index in range(BIAS_UNITS):
     sheet.resistor("res_high_po", f"RB{index}", nodes[index + 1], nodes[index], 11200 + 300 * (index // 12),
-                   80 * (index % 12), **UNIT, note="23 units: 0.28 V at 125 C" if index == 0 else "")
-sheet.mos("pfet_01v8_lvt", "MBP", "vcp", "vcp", "hb", "VDD", 11800, 0, 100, 2, note="half of M6 at half current")
+                   80 * (index % 12), **UNIT, note=f"{BIAS_UNITS} units" if index == 0 else "")
+x = 11200 + 300 * ((BIAS_UNITS - 1) // 12 + 1) + 200
+sheet.mos("pfet_01v8_lvt", "MBP", "vcp", "vcp", "hb", "VDD", x, 0, CASCODE["width"], CASCODE["length"],
+          note="M5's density")
 # vcp takes its current from NB, not from the cell: from the cell it came up with the tails and
 # lagged them, so the mirror's diode loop was open while the tails pulled g low, and M4 then
 # kicked VREF by 50 % at a 1 us ramp. NB is up about 5 us before the cell at -40 C.
-sheet.mos("nfet_01v8", "MBN", "mbn", "NB", "VSS", "VSS", 11800, 120, 2.4, 4, note="1.2 NB units, the cell's current")
-sheet.mos("nfet_01v8_lvt", "MBNc", "vcp", "NB", "mbn", "VSS", 11800, 240, 40, 2, note="self-cascode on NB: I_b free of VDD")
+sheet.mos("nfet_01v8", "MBN", "mbn", "NB", "VSS", "VSS", x, 120, 2.4, 4, note="1.2 NB units, the cell's current")
+sheet.mos("nfet_01v8_lvt", "MBNc", "vcp", "NB", "mbn", "VSS", x, 240, 40, 2, note="self-cascode on NB: I_b free of VDD")
 
-column(12200, "estimated wire loads, removed once the cell is drawn")
-sheet.wire_load("CW0", "g", 12200, 0, "10f")
+column(x + 400, "estimated wire loads, removed once the cell is drawn")
+sheet.wire_load("CW0", "g", x + 400, 0, "10f")
 
 here = pathlib.Path(__file__).resolve().parent
 sheet.write(here / "summer.sch")
