@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/kuijk_core.toml
 LAYOUT := build/layout/kuijk_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png main test pytest signoff pending crossings idd-codes startup-mismatch array-resistance clean
+.PHONY: all netlists layout layout-png main test pytest signoff pending crossings idd-codes code-steps startup-mismatch array-resistance clean
 all: main
 
 netlists: $(NETLISTS)
@@ -75,6 +75,11 @@ startup-mismatch: netlists layout
 # Magic's resistance extraction of the bipolar array, now and before its ground straps
 array-resistance: netlists layout
 	python3 doc/pnp_array_resistance.py
+
+# r2 63 to 64, r4 127 to 128 and r5 15 to 16 while running
+code-steps: netlists layout
+	-signoff sim $(CONFIG) code_step --samples 0 --corner tt,ss_1v62_m40,ff_1v98_125 --at step=2,4,5 --out build/code_steps -j 3
+	python3 doc/records.py code_steps build/code_steps
 
 pending:
 	@echo "signoff/pending:"
