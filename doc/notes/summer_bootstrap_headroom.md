@@ -85,3 +85,9 @@ nfet_01v8 switches pass about 0.87 V from a 1.55 V gate. In that state the summe
 0.13 V on M4 (vdsat 39 mV) and 0.34 V on M6.
 
 Fix: none here. The r2 switch trees must conduct in the cold before this corner can be judged.
+
+## Since
+
+The weak-inversion mirror above left MX's cascode in triode at fs and ff, 125 C, and set the
+trimmed TC there. The mirror now runs near moderate inversion with RL at 4 units and L 3
+cascodes. The note on the summer's mirror when hot has the sizes and figures.

@@ -23,3 +23,8 @@ ff_1v98_125 (trim bench, schematic). At ff VREF still rises by 2.7 mV from 80 to
 tt by 0.6 mV, in the exponential way of junction leakage. Which junctions carry it now (the
 trees, atb_mux's gates or the summer's ladder switches) has not been split out by a run; the
 row is met, with 5.3 ppm/C left at ff.
+
+**Later.** Most of that rise at ff came from the summer's mirror, not from leakage (design review
+DR22). With the mirror resized (see the note on the summer's mirror when hot), VREF rises 0.51 mV
+from 80 to 125 C at ff_1v98_125 after trim and the TC is 3.35 ppm/C (trim bench, signoff sim,
+extracted core).
