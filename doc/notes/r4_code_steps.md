@@ -34,10 +34,11 @@ kicked VREF by 12.1 mV at tt (code_step bench with r4code 129).
 
 The after figures are from make code-steps (doc/code_steps.md), which also records r2 and r5.
 
-Other major r4 steps are better than before but not yet within 5 mV. They toggle the lower and
-lowest sets, whose dummies follow gl and gw through one more inverter (code_step bench with
-r4code set, signoff sim, and for the before column the same decks rerun those decks with the summer of commit 06f365e
-swapped in):
+Other major r4 steps are better than before but not yet within 5 mV. 31 to 32 and 63 to 64 also
+toggle the lower and lowest sets, whose dummies follow gl and gw through one more inverter, and
+128 to 129 moves only the largest switch and its dummy. The figures come from the
+code_step bench with r4code set (signoff sim), and the before column from the same decks with
+the summer of commit 06f365e swapped in.
 
 | Step | Before at tt (mV) | tt (mV) | ss_1v62_m40 (mV) | ff_1v98_125 (mV) |
 |---|---|---|---|---|
