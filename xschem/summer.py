@@ -143,7 +143,7 @@ sets = [("U", UPPER, lambda bit: f"gu{bit}", lambda bit: f"nr{bit}", "upper set,
         ("T", [TOP], lambda bit: "gu7", lambda bit: "nr7", "top bit, continues the upper set"),
         ("L", LOWER, lambda bit: f"gl{bit}", lambda bit: f"nl{bit}", "lower set, shorted above mid-scale"),
         ("W", LOWEST, lambda bit: f"gw{bit}", lambda bit: f"nw{bit}", "lowest set, shorted above a quarter")]
-for tag, pieces_by_bit, gate, complement, title in sets:
+for tag, pieces_by_bit, drive, complement, title in sets:
     for bit, pieces in enumerate(pieces_by_bit):
         for index, branches in enumerate(pieces):
             x, y = advance(x, y)
@@ -152,7 +152,7 @@ for tag, pieces_by_bit, gate, complement, title in sets:
             name = f"{tag}{bit}_{index}" if tag != "T" else f"T{index}"
             first = bit == 0 and index == 0
             y = piece(name, node, bottom, branches, x, y, note=title if first else "")
-            switch(f"S{name}", gate(bit), node, bottom, units, x, y,
+            switch(f"S{name}", drive(bit), node, bottom, units, x, y,
                    note="W = 7 um / piece units" if first else "")
             switch(f"D{name}", complement(bit), node, node, units, x + 200, y,
                    note="dummy on the complement" if first else "")
