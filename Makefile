@@ -3,6 +3,7 @@ CELLS := kuijk_core core_ota bootstrap summer bias atb_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pepvgoref.toml
 CORE_CONFIG := signoff/kuijk_core.toml
+SKEWED_CONFIG := signoff/pepvgoref_skewed.toml
 LAYOUT := build/layout/kuijk_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -43,6 +44,7 @@ pytest:
 signoff: netlists layout
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+	signoff run $(SKEWED_CONFIG)
 
 # runs outside CI, recorded in doc/
 # Trim, the operating point and PSRR run at the grid of runs/crossings.toml (every process corner at

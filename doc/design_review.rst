@@ -134,8 +134,8 @@ no simulation.
      - high
      - Two-level trees of lvt transmission gates, decoded in the cell, with the INP copy alike.
        VREF moves 0.028 mV from 1.62 to 1.55 V there in the CI run of 2026-12-25 (schematic),
-       0.039 mV in the CI run of 02fb14e (extracted core); TC after trim fell at every corner
-       because the gates leak less.
+       0.039 mV in the CI run of 02fb14e (extracted core). The hot rise at ff that was put down
+       to the gates' leakage came from the summer's mirror (DR22).
      - Project row vref_line_cold_1v55 (dcop at ss_1v62_m40 with vdd 1.55, at most 1 mV, both
        points live).
    * - DR13
@@ -339,6 +339,21 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - Severity
      - Fix
      - Covered by
+   * - DR22
+     - fs, 1.98 V, 125 C, low passives: TC after trim 46.6 ppm/C, VREF rising 8.1 mV from 80 to
+       125 C (trim bench, before the fix). The summer's lvt mirror (W 150, L 4) had a VSG of
+       118 mV at fs, 125 C, MXc 12 mV of VSD, so MX carried less than M3 and the excess flowed
+       through R4.
+     - high
+     - Mirror at W 28, L 10.7 near moderate inversion, cascodes at L 3, RL at 4 units
+       (doc/notes/summer_mirror_hot.md). At fs, 125 C the VSG is 365 mV, MX 216 mV and MXc
+       149 mV of VSD, M5 114 mV above vdsat. M4 stays within 8 mV of its vdsat hot, which the
+       note explains. TC after trim at most 5.99 ppm/C over tt, ss, ff and the skewed corners
+       (trim bench); doc/notes/tree_leakage.md now says where the hot rise came from.
+     - Trim at every process corner at both supply ends in doc/crossings.md; signoff/
+       pepvgoref_skewed.toml holds the trim and the mirror's headroom at fs_1v98_125 in CI;
+       rows summer_mirror_vsg_hot, summer_mx_vsd_hot, summer_mxc_vsd_hot and
+       summer_m5_margin_hot at ff_1v98_125.
    * - DR23
      - ss_1v62_m40, -40 C: a dip of the supply to 0 V for 2 us (100 ns edges) overshot VREF by
        25.6 % (startup bench with the dips, before the fix). The pass gate comes back near VDD
@@ -366,6 +381,35 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - Bottom plate on VO, top plate on INN. INN's capacitance to VSS fell from 15.7 to 9.5 fF
        and its wiring total from 61.1 to 55.0 fF (extraction of kuijk_core before and after).
      - The extraction that every row runs on; pm_core.
+   * - DR26
+     - The summer's M5 34 to 40 mV above vdsat at ff, 125 C; the bootstrap's MP and MP3 26 and 28
+       mV above vdsat at ss, -40 C with r5 at full scale, 1.62 V.
+     - medium
+     - M5 gets its margin from the mirror's larger VSG (114 mV at fs, 181 mV at ff, 125 C). MP
+       and MP3 at W 192, L 4 with MPC at W 128, L 2 and 33 units of cascode bias: MP 106 mV, MP3
+       108 mV at ss, -40 C, r5 = 31, and MPC 105 mV at ff, 125 C, 1.62 V
+       (doc/notes/bootstrap_margins.md).
+     - Rows summer_m5_margin_hot, boot_pass_margin_cold, boot_mirror_margin_cold and
+       boot_cascode_margin_hot (dcop), and summer_m5_margin_skewed at fs_1v98_125.
+   * - DR27
+     - ff, 1.98 V, 125 C: minimum-length decoders leaked 5 to 7 uA in the summer and 5 to 7 uA
+       in the core, so the supply current moved by over 20 % over the codes.
+     - medium
+     - Every decode and driver device at L 0.4 in the drawn core, L 1 in the summer and in
+       atb_mux (doc/notes/r4_decode_leakage.md, doc/notes/core_layout.md). The core's own
+       supply current is 4 nA at every r2 code. Supply current 56.5, 58.5 and 60.8 uA with every
+       code at zero, mid-scale and full scale, within 4 % of mid-scale.
+     - `make idd-codes`, recorded in doc/idd_codes.md.
+   * - DR28
+     - tt: r4 127 to 128 with 1 ns edges through 1 kOhm kicked VREF by 46.6 mV for 4.6 us.
+     - medium
+     - Slower gate edges made the kick larger, because it is the charge of the opening switches
+       that counts. Each R3 switch has a dummy of its own width gated by the complement, which
+       takes the charge back. The step now kicks VREF by at most 2.8 mV (ff_1v98_125) and
+       settles within 2.5 us; r2 63 to 64 and r5 15 to 16 stay below 0.08 mV. Other major r4
+       steps still kick 5 to 19 mV (31 to 32 the largest), which an on-chip trim search must
+       allow for (doc/notes/r4_code_steps.md).
+     - `make code-steps`, recorded in doc/code_steps.md.
    * - DR29
      - The mismatch samples each trimmed to the VGO of their own characterisation PNP.
      - medium
