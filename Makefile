@@ -51,8 +51,8 @@ signoff: netlists layout
 # both supply ends and both temperature ends), and the loops and start-up at the crossing cases.
 CROSSING_GRID := $(foreach process,tt ss ff sf fs,$(foreach supply,1v62 1v98,$(foreach temp,m40 125,$(process)_$(supply)_$(temp))))
 CROSSING_CASES := tt ss_1v62_m40 ff_1v98_125 ff_1v62_m40 ff_1v62_125 sf_1v62_125 fs_1v62_125 ss_1v62_125 \
-	ss_1v55_m40 ss_1v62_m40_rlow ff_1v62_125_rhigh ss_1v62_125_rhigh
-CROSSING_JOBS := 6
+	ss_1v55_m40 ss_1v62_m40_rlow ff_1v62_125_rhigh ss_1v62_125_rhigh fs_1v62_125_rhigh fs_1v98_125_rhigh
+CROSSING_JOBS := 8
 empty :=
 comma := ,
 listed = $(subst $(empty) $(empty),$(comma),$(strip $(1)))

@@ -38,17 +38,17 @@ sheet.mos("pfet_01v8_lvt", "ML2", "PASS_DRIVE", "da", "VDD", "VDD", 400, 480, 24
 
 # Both mirror drains sit at the same VDS below VDD, set by the cascode bias, so the I3 ratio no
 # longer follows VDD. MP and MPC share VDD - VREF, about 0.5 V at 1.62 V: MP at W/L 48 and
-# MPC at W/L 64 keep their vdsat low enough that each stays 0.1 V above it both at ss, -40 C
+# MPC at W/L 96 keep their vdsat low enough that each stays 0.1 V above it both at ss, -40 C
 # with r5 at full scale and at ff, 125 C, although the bias drop is PTAT.
 column(800, "pass device and I3 mirror, both cascoded")
 sheet.mos("pfet_01v8_lvt", "MP", "dp", "PASS_GATE", "VDD", "VDD", 800, 0, 192, 4, note="low vdsat, area kept for flicker")
 sheet.mos("pfet_01v8_lvt", "MP3", "d3", "PASS_GATE", "VDD", "VDD", 800, 120, 192, 4, note="M = 1 copy of MP")
-sheet.mos("pfet_01v8_lvt", "MPC", "x", "vcb", "dp", "VDD", 800, 240, 128, 2, note="cascode, low vdsat hot")
-sheet.mos("pfet_01v8_lvt", "MP3C", "I3", "vcb", "d3", "VDD", 800, 360, 128, 2, note="matched to MPC")
+sheet.mos("pfet_01v8_lvt", "MPC", "x", "vcb", "dp", "VDD", 800, 240, 192, 2, note="cascode, low vdsat hot")
+sheet.mos("pfet_01v8_lvt", "MP3C", "I3", "vcb", "d3", "VDD", 800, 360, 192, 2, note="matched to MPC")
 
 column(1200, "cascode bias: RB drop is MP's VDS, MBB replicates MPC")
 chain("RBB", "VDD", "hbb", CASCODE_BIAS_UNITS, 1200, 0, note=f"{CASCODE_BIAS_UNITS} units: 0.2 V cold, 0.33 V hot", per_column=17)
-sheet.mos("pfet_01v8_lvt", "MBB", "vcb", "vcb", "hbb", "VDD", 2000, 0, 32, 2, note="MPC density at 1 uA")
+sheet.mos("pfet_01v8_lvt", "MBB", "vcb", "vcb", "hbb", "VDD", 2000, 0, 48, 2, note="MPC density at 1 uA")
 sheet.mos("nfet_01v8", "MNB", "vcb", "NB", "VSS", "VSS", 2000, 120, 2, 4, note="one NB unit")
 
 # The OTA slews CC with its 1 uA tail, so at -40 C VBE3 took 12 us to arrive, and the summer, up
