@@ -90,7 +90,7 @@ if $live_here
   tran 5n $&tstop 0 20n
   let vref_before = $vref_op
 
-* final value from the last 2 us; the 2 us before must agree within 10 uV
+* final value over the last 2 us, which the 2 us before must match within 10 uV
   let late_start = tstop - 2e-6
   let early_start = tstop - 4e-6
   meas tran vref_final avg v(vref) from=$&late_start to=$&tstop

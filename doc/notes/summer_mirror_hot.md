@@ -89,7 +89,7 @@ startup, noise and idd, kuijk_core extracted):
 |---|---|---|
 | psrr_dc | 51.4 dB | ff_1v98_125 |
 | psrr_dc_fast_hot_low_supply | 45.9 dB | ff_1v98_125, 1.62 V |
-| psrr_100k_stretch | 31.4 dB | ss_1v62_m40 |
+| psrr_100k_stretch | 31.35 dB | ss_1v62_m40 |
 | pm_core | 68.0 deg | ff_1v98_125 |
 | pm_boot | 65.2 deg | ff_1v98_125 |
 | startup | 7.19 us | ss_1v62_m40, -40 C, 1 us ramp |
