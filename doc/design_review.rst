@@ -405,8 +405,8 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - medium
      - Slower gate edges made the kick larger, because it is the charge of the opening switches
        that counts. Each R3 switch has a dummy of its own width gated by the complement, which
-       takes the charge back. The step now kicks VREF by at most 2.8 mV (ff_1v98_125) and
-       settles within 2.5 us; r2 63 to 64 and r5 15 to 16 stay below 0.08 mV. Other major r4
+       takes the charge back. The step now kicks VREF by at most 2.78 mV (ff_1v98_125) and
+       settles within 2.32 us; r2 63 to 64 and r5 15 to 16 stay below 0.11 mV. Other major r4
        steps still kick 5 to 19 mV (31 to 32 the largest), which an on-chip trim search must
        allow for (doc/notes/r4_code_steps.md).
      - `make code-steps`, recorded in doc/code_steps.md.

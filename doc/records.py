@@ -90,6 +90,13 @@ def printed(folder):
     return dict(LINE.findall(text)), error.group(1) if error else None
 
 
+def number(folder, name, text):
+    try:
+        return float(text)
+    except ValueError:
+        raise SystemExit(f"{folder} printed {name} = {text}, which is not a number") from None
+
+
 def table(runs, figures):
     """Rows of (bench, folder, live, {figure: value} or the run's error), in the order of figures
     and then of the corners. runs is a spec folder or a list of them; each bench's folders may lie
@@ -110,7 +117,13 @@ def table(runs, figures):
             missing = [name for name in names if name not in values]
             if missing and not error:
                 raise SystemExit(f"{folder} printed no {missing[0]}")
-            shown = error if missing else {name: float(values[name]) for name in names}
+            failed = [name for name in names if values.get(name) == "failed"]
+            if missing:
+                shown = error
+            elif failed:
+                shown = f"{', '.join(failed)} failed"
+            else:
+                shown = {name: number(folder, name, values[name]) for name in names}
             rows.append((bench, folder.name, live, shown))
     if not rows:
         raise SystemExit(f"{' and '.join(str(run) for run in runs)} hold no run folder")

@@ -68,8 +68,17 @@ def test_a_missing_bench_fails(tmp_path):
 
 def test_a_garbled_figure_fails(tmp_path):
     run_folder(tmp_path, "garbled", ["live = 1", "t_settle_us = fast", "vref_overshoot_pct = 0"])
-    with pytest.raises(ValueError):
+    with pytest.raises(SystemExit, match="t_settle_us = fast, which is not a number"):
         table(tmp_path / "spec", FIGURES)
+
+
+def test_a_figure_printed_as_failed_is_listed_without_figures(tmp_path):
+    run_folder(tmp_path, "ss_1v62_m40", ["live = 0", "t_settle_us = failed", "vref_overshoot_pct = failed"])
+    run_folder(tmp_path, "tt", ["live = 1", "t_settle_us = 3", "vref_overshoot_pct = 0"])
+    rows = table(tmp_path / "spec", FIGURES)
+    assert dict((row[1], row[3]) for row in rows)["ss_1v62_m40"] == "t_settle_us, vref_overshoot_pct failed"
+    text = markdown(RECORD, rows)
+    assert "Runs without figures: startup ss_1v62_m40." in text
 
 
 def test_a_run_that_printed_an_error_is_recorded_with_it(tmp_path):
