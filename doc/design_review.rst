@@ -348,10 +348,14 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - Mirror at W 28, L 10.7 near moderate inversion, cascodes at L 3, RL at 4 units
        (doc/notes/summer_mirror_hot.md). At fs, 125 C the VSG is 365 mV, MX 216 mV and MXc
        149 mV of VSD, M5 114 mV above vdsat. M4 stays within 8 mV of its vdsat hot, which the
-       note explains. TC after trim at most 5.99 ppm/C over tt, ss, ff and the skewed corners
-       (trim bench); doc/notes/tree_leakage.md now says where the hot rise came from.
+       note explains. TC after trim at most 12.3 ppm/C over the 20 process, supply and passives
+       corners of doc/crossings.md (fs, 1.98 V, high passives; 6.9 with low passives), so the
+       aim of 10 is missed there. At fs, 125 C with high passives MXc has 117.5 mV and M5 86 mV,
+       below the table: open, on the pending list. doc/notes/tree_leakage.md now says where the
+       hot rise came from.
      - Trim at every process corner at both supply ends in doc/crossings.md; signoff/
-       pepvgoref_skewed.toml holds the trim and the mirror's headroom at fs_1v98_125 in CI;
+       pepvgoref_skewed.toml holds the trim and the mirror's headroom at fs, 1.98 V with high
+       passives in CI;
        rows summer_mirror_vsg_hot, summer_mx_vsd_hot, summer_mxc_vsd_hot and
        summer_m5_margin_hot at ff_1v98_125.
    * - DR23

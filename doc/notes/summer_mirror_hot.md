@@ -100,3 +100,26 @@ startup, noise and idd, kuijk_core extracted):
 At the skewed corners (psrr at 125 C with low passives and at -40 C with high passives, both
 supply ends) the least PSRR at DC is 45.0 dB at fs, 125 C, 1.62 V, and the least at 100 kHz is
 31.1 dB at ss, -40 C, 1.55 V. The fs figure is the one to watch: M4 is closest to vdsat there.
+
+The tables above were run on the summer alone, before the bootstrap's resize and the summer's
+hold input were added; doc/crossings.md and the README's results hold the whole circuit as it is.
+
+## fs when hot with high passives
+
+**Seen.** make crossings, which also runs fs at 125 C with high passives, reads a mirror VSG of
+330 mV there (at least 300), MX 214 mV, MXc 117.5 mV against 140 and M5 86 mV above vdsat
+against 100, at 1.62 V and mid-scale codes (dcop, doc/crossings.md). The trim at fs, 1.98 V with
+high passives gives 12.3 ppm/C, the most of every process corner (10.8 at 1.62 V), where VREF
+falls by 1.3 mV from 110 to 125 C; with low passives it gives 6.9. What sets that fall has not
+been split out by a run.
+
+**Cause.** With high passives the mirror carries about a quarter less current, so its VSG is
+35 mV lower. MX's VSD is RB's drop, which is PTAT and does not follow the current, so MXc and M5
+lose all of it. Between them MXc's VSD and M4's margin get only the VSG less M4's vdsat, about
+142 mV at this corner, so no choice of RB meets 140 mV for MXc at fs with high passives while M4
+stays at its vdsat with low passives.
+
+**Open.** MX's VSD would have to follow M4's vdsat, for example from a replica of M4 at the same
+current density in place of RB's fixed drop. That is not built. The rows summer_mxc_vsd_skewed and
+summer_m5_margin_skewed in signoff/pepvgoref_skewed.toml hold the case and stand on the pending
+list with these figures.
