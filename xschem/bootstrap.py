@@ -56,7 +56,10 @@ sheet.mos("nfet_01v8", "MNB", "vcb", "NB", "VSS", "VSS", 2000, 120, 2, 4, note="
 # current stays under an eighth of an NB unit (I3 below about half its value), ss is low and MSB
 # adds four NB units to the pull on the pass gate.
 column(2000, "start-up slew aid")
-sheet.mos("pfet_01v8_lvt", "MPS", "ss", "PASS_GATE", "VDD", "VDD", 2000, 360, 12, 4, note="1/16 copy of MP")
+sheet.mos("pfet_01v8_lvt", "MPS", "sc", "PASS_GATE", "VDD", "VDD", 2000, 360, 12, 4, note="1/16 copy of MP")
+# Cascoded like MP3, so the sense reads I3 and not only the pass gate: after a dip vcb comes back
+# after the pass gate, and an uncascoded copy read I3 as present while MP3C still blocked it.
+sheet.mos("pfet_01v8_lvt", "MPSC", "ss", "vcb", "sc", "VDD", 2400, 360, 12, 2, note="1/16 copy of MP3C")
 sheet.mos("nfet_01v8", "MNS", "ss", "NB", "VSS", "VSS", 2000, 480, 1, 16, note="1/8 NB unit: threshold")
 sheet.mos("pfet_01v8_lvt", "MSB", "sd", "ss", "PASS_GATE", "VDD", 2000, 600, 2, 0.5, note="on while ss is low")
 sheet.mos("nfet_01v8", "MSS", "sd", "NB", "VSS", "VSS", 2000, 720, 8, 4, note="four NB units")

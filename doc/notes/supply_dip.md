@@ -31,3 +31,28 @@ After the bootstrap's pass device and I3 mirror were resized for their margins, 
 bench at the three locked corners (both ramps, both temperature ends, extracted core) settles
 within 9.90 us and overshoots by at most 4.81 %, both at ss_1v62_m40, -40 C; the dip to 0 V sets
 the overshoot there (4.73 % with the 1 us ramp, 4.81 % with the 100 us one).
+
+## Later: the skewed corners and the hot end
+
+**Seen.** make crossings on the resized summer found the dip to 0 V overshooting by 33.3 % at sf,
+1.62 V, low passives (both temperatures), 11.4 % at ss, 1.62 V, 125 C and 8.6 % at ff_1v98_125,
+-40 C (startup bench, extracted core, doc/crossings.md of that run).
+
+**Cause.** Two paths, seen by probing the hold, the summer's mirror gate and the bootstrap's sense
+in a copy of the sf, 125 C deck. The sense MPS copied the pass gate but not the cascode, and after
+a dip vcb comes back after the pass gate, so MPS read I3 as present while MP3C still blocked it
+and the hold let go with VBE3 at 0.24 V. Where the hold did act, the summer's mirror gate g came
+back low from the dip, and with the tails off only the small diode MX pulled it up, so M4 kept
+sourcing current into VREF.
+
+**Fix.** The sense is cascoded like MP3 (MPSC on vcb), and while HOLD is high MHP (pfet_01v8,
+W 2, L 1, through a long-L inverter) holds g at VDD. At sf, 125 C the dip then overshoots by
+4.2 %, at ss, 125 C by 1.1 % and at ff_1v98_125, 125 C by 2.8 % (startup bench, 1 us ramp).
+
+**Still open.** At sf, -40 C the dip to 0 V still overshoots by 33.1 %, and by 9.0 % at
+ff_1v98_125, -40 C (same run). The hold works there; VO itself overshoots to 1.565 V. The core
+OTA's PMOS load (Mdiode, Mload, W 40, L 10) comes back from the dip near VDD and is recharged only
+by the pair's tail current while NB recovers, so for about 1.5 us gate2 has no pull-up, Mout
+turns fully on and VREF follows VO through R4. The kick plays no part (its sense stays released).
+A fix belongs in the core OTA (a faster return of its load's gate, or the output held while NB
+recovers) and is not built; the pending list carries it.
