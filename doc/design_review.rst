@@ -363,11 +363,16 @@ was an estimate. Figures are from the extracted core with the other cells from t
        25.6 % (startup bench with the dips, before the fix). The pass gate comes back near VDD
        with I3 at zero while VBE2 is up, and the summer amplifies the missing VBE3.
      - high
-     - The bootstrap's I3-low sense drives an inverter whose output I3_LOW holds the summer's
-       n-cell off (MH on the tails' gate) whenever I3 is below about half its value, after a
-       dip as at power-up (doc/notes/supply_dip.md).
+     - The bootstrap's I3-low sense, cascoded like the I3 mirror so that it reads I3 itself,
+       drives an inverter whose output I3_LOW holds the summer's n-cell off (MH on the tails'
+       gate) and its mirror gate at VDD (MHP) whenever I3 is below about half its value, after
+       a dip as at power-up (doc/notes/supply_dip.md). Open: at sf, 1.62 V, -40 C the dip to
+       0 V still overshoots by 33.1 %, because the core's own VO overshoots there (the core
+       OTA's load recovers at its tail current); 9.0 % at ff_1v98_125, -40 C. It stands on the
+       pending list.
      - The startup bench runs the ramp and then dips to 0 V and to 1.0 V for 2 us in every
-       case, so the rows startup and startup_overshoot judge the worst of the three events.
+       case, so the rows startup and startup_overshoot judge the worst of the three events;
+       make crossings runs it at the crossing cases.
    * - DR24
      - The 30 collector rings joined only in local interconnect, one of four VSS pads routed;
        estimated 130 uV from Q2's base to Q1's average at ff, 125 C.
