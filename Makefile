@@ -41,10 +41,24 @@ main: netlists layout
 pytest:
 	python3 -m pytest -q tests
 
+# The core's and the skewed corner's configurations run in the background beside the main one,
+# because alone they would leave cores idle after it. Their logs follow the main run's, each
+# ending in its verdict.
+SIDE_CONFIGS := $(CORE_CONFIG) $(SKEWED_CONFIG)
+
 signoff: netlists layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
-	signoff run $(SKEWED_CONFIG)
+	@rm -rf build/logs && mkdir -p build/logs
+	@pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  echo; echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # runs outside CI, recorded in doc/
 # Trim, the operating point and PSRR run at the grid of runs/crossings.toml (every process corner at

@@ -27,7 +27,7 @@ let vref_op_v = v(vref)
 let window = 40e-6
 let edge = 100e-9
 let hold = 2e-6
-let dip0_start_s = tramp + 80e-6
+let dip0_start_s = tramp + window
 let dip0_bottom_v = 0
 let dip1_start_s = dip0_start_s + 2*edge + hold + window
 let dip1_bottom_v = 1.0
@@ -62,10 +62,10 @@ if $live_here
   let supply[20] = stop
   let supply[21] = vdd
   alter @vdd[pwl] = supply
-* print step 10 ns, or a 4000th of the ramp where that is longer
+* print step 20 ns, or a 4000th of the ramp where that is longer
   let step = tramp/4000
-  if step < 10e-9
-    let step = 10e-9
+  if step < 20e-9
+    let step = 20e-9
   end
   tran $&step $&stop uic
   wrdata startup.txt v(vref) v(xdut.vo) v(xdut.xloops.nb) v(vdd)

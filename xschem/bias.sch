@@ -207,3 +207,9 @@ C {capa.sym} 3200 120 0 0 {name=CW1 m=1 value=20f}
 C {lab_pin.sym} 3200 90 0 0 {name=l125 lab=SU}
 C {lab_pin.sym} 3200 150 0 0 {name=l126 lab=VSS}
 T {estimated wire load} 3220 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 300 0 0 {name=Cstart W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2800 270 0 0 {name=l127 lab=start}
+C {lab_pin.sym} 2800 330 0 0 {name=l128 lab=VDD}
+T {0.4 pF, start-up on a supply step} 2830 290 0 0 0.2 0.2 {}
+T {A supply returning from a dip finds the multiplier off, and the chain alone took 1.5 us to lift
+start while NB sagged. Cstart lifts start with VDD, so the restart begins at once.} 2800 380 0 0 0.2 0.2 {}

@@ -49,10 +49,53 @@ sourcing current into VREF.
 W 2, L 1, through a long-L inverter) holds g at VDD. At sf, 125 C the dip then overshoots by
 4.2 %, at ss, 125 C by 1.1 % and at ff_1v98_125, 125 C by 2.8 % (startup bench, 1 us ramp).
 
-**Still open.** At sf, -40 C the dip to 0 V still overshoots by 33.1 %, and by 9.0 % at
-ff_1v98_125, -40 C (same run). The hold works there; VO itself overshoots to 1.565 V. The core
-OTA's PMOS load (Mdiode, Mload, W 40, L 10) comes back from the dip near VDD and is recharged only
-by the pair's tail current while NB recovers, so for about 1.5 us gate2 has no pull-up, Mout
-turns fully on and VREF follows VO through R4. The kick plays no part (its sense stays released).
-A fix belongs in the core OTA (a faster return of its load's gate, or the output held while NB
-recovers) and is not built; the pending list carries it.
+**Then still open.** At sf, -40 C the dip to 0 V still overshot by 33.1 %, and by 9.0 % at
+ff_1v98_125, -40 C (same run). The hold worked there, but VO itself overshot to 1.565 V.
+
+## The cold dip: the bias restart
+
+**Seen.** startup at sf_1v62_125 with the temperature at -40 C and the 1 us ramp: the dip to 0 V
+overshoots by 33.1 %, VO peaks at 1.59 V about 2 us after the supply is back, and NB sits at
+0.54 V against 0.675 V for 1.6 us before the bias comes back (a copy of the startup deck that
+prints the core OTA's and the bias cell's inner nodes, with the dip 30 us after the ramp).
+
+**Cause.** The bias cell's beta multiplier is off when the supply returns, and only the start-up
+chain (five W 0.42, L 20 devices in series) lifts start towards Mkick's threshold, which took
+1.5 us. NB meanwhile holds about 0.55 V on its own capacitance, so every NB unit carries a few
+percent of its current. The core OTA's load mirror, whose gate carries about 6 pF of gate
+capacitance to VDD, comes back at VDD with the supply, so Mload is off and only the weak pair can
+move gate2, which it pulls down. Mout then drives VO up against output sinks that carry almost
+nothing, until NB and the mirror have recovered, and VREF follows VO while the summer is held.
+The cause recorded above for this case (the load mirror recharged only by the tail while NB
+recovers) was half of it: the slow NB is what leaves the tail and the sinks weak.
+
+**Attempts.**
+
+| Attempt | Change | Dip to 0 V overshoot |
+|---|---|---|
+| 1 | Mcatch, a diode-connected lvt PMOS (W 4, L 1) from the mirror to gate2 | 28.0 % |
+| 2 | 0.15 pF from VDD to the bias cell's start node (ideal capacitor) | 15.7 % |
+| 3 | 0.5 pF from gate2 to VDD (ideal capacitor) | 10.1 % |
+| 4 | attempts 2 and 3 together | 2.8 % |
+| 5 | attempt 4 as MIM capacitors (W 8.5 and W 16) | 10.3 % |
+| 6 | attempt 5 with start's MIM at W 12 (0.3 pF) | 2.1 % |
+| 7 | start's MIM at W 12 alone | 2.0 % |
+
+Attempt 1, the ideal capacitors and attempt 7 ran in the probing copy of the deck at
+sf_1v62_125, -40 C (dip 30 us after the ramp), attempts 5 and 6 in the startup bench itself. At
+this corner's low capacitors the 0.15 pF MIM lifted start to only 0.9 V, which Msense pulled back
+before Mkick had restarted the multiplier. The capacitor on gate2 of attempts 3 to 6 made the dip
+to 1.0 V at ff_1v98_125, 125 C worse, 6.1 % against 2.8 % without it: in that dip Mout is in
+dropout with gate2 near 0.3 V, and on the return the extra capacitance on gate2 kept Mout on for
+longer, so VO followed VDD to 1.80 V (startup bench and the probing copy at that corner). It was
+dropped once attempt 7 showed the restart alone enough.
+
+**Fix.** Cstart (MIM, W 14, L 14, 0.4 pF, a margin over attempt 7) from VDD to start makes a
+returning supply restart the multiplier at once. Its bottom plate sits on VDD. In normal
+operation Msense holds start at VSS with two NB units, so the capacitor is in no signal path.
+
+With Cstart at W 14, the startup bench at sf_1v62_125, -40 C, 1 us ramp reads 1.99 % for the dip
+to 0 V (settled in 7.78 us) and 2.24 % for the ramp. At the three locked corners, both ramps and
+both temperature ends, the worst overshoot is 2.74 %, the dip to 1.0 V at ff_1v98_125, 125 C
+(2.83 % before), and the longest settling 7.99 us at ss_1v62_m40, -40 C (signoff sim of startup,
+extracted core). make crossings runs the other cases.
