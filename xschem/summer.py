@@ -81,16 +81,16 @@ column(1200, "NMOS cascodes")
 sheet.mos("nfet_01v8_lvt", "MC1", "gd", "vcn", "d1", "VSS", 1200, 0, 32, 4, note="low VGS, keeps pair drains equal")
 sheet.mos("nfet_01v8_lvt", "MC2", "VREF", "vcn", "d2", "VSS", 1200, 120, 32, 4, note="matched to MC1")
 
-# PMOS mirror: the diode side is split in two equal drains, and RB holds M3, MX and M4 at the
-# same VSD, so MXc has to fit in what MX leaves of the mirror's VSG. The lvt devices sit near
-# moderate inversion so that VSG stays above 0.3 V hot at every process corner. fs is tightest
-# (lvt VT 0.12 V at 125 C), where M3, MX and M4 run within 10 mV of vdsat. gm/Id is 11 /V at
-# 27 C against 18 in the earlier weak-inversion mirror (W 150, L 4), so half its gate area gives
-# the same current matching. The full area put the diode's pole near 100 kHz, where the PSRR
+# PMOS mirror: the diode side is split in two equal drains, and the cascodes hold M3, MX and M4
+# at the same VSD, so MXc has to fit in what MX leaves of the mirror's VSG. The lvt devices run in
+# moderate to strong inversion so that VSG stays above 0.3 V hot at every process corner. fs
+# with high passives is tightest (lvt VT 0.12 V at 125 C). There VSG less vdsat is only VT plus
+# a little, and a lower W/L at the same gate area widens that gap. gm/Id falls with it, so the
+# current matching is no worse. A larger area put the diode's pole near 100 kHz, where the PSRR
 # relies on the summer cancelling the core. RL carries MX's half and gives M5 its margin.
 # The cascodes are long so that M6's DIBL does not move M4's drain with the supply. Longer or
 # wider ones load vcp so much that it comes up after the tails and VREF overshoots at start-up.
-MIRROR = {"width": 28, "length": 10.7}
+MIRROR = {"width": 22, "length": 13.6}
 CASCODE = {"width": 150, "length": 3}
 SOURCE_UNITS = 2
 SHIFT_UNITS = 4
@@ -238,16 +238,21 @@ sheet.mos("pfet_01v8_lvt", "MPN", "vcn", "pc", "VDD", "VDD", 10800, 0, 6, 4, not
 sheet.mos("nfet_01v8_lvt", "MN1", "vcn", "vcn", "vx", "VSS", 10800, 120, 16, 4, note="half of MC1 at half current")
 sheet.mos("nfet_01v8_lvt", "MN2", "vx", "vx", "VSS", "VSS", 10800, 240, 4, 1, note="sets pair drains near 0.5 V")
 
-# The drop across RB is PTAT like the mirror's vdsat, and sets M4's VDS, so M6 keeps the rest.
-column(11200, "PMOS cascode bias: RB sets VDS of M4 plus RSB, MBP replicates M6")
-BIAS_UNITS = 23
-nodes = ["VDD", *(f"rb{index}" for index in range(1, BIAS_UNITS)), "hb"]
-for index in range(BIAS_UNITS):
-    sheet.resistor("res_high_po", f"RB{index}", nodes[index + 1], nodes[index], 11200 + 300 * (index // 12),
-                   80 * (index % 12), **UNIT, note=f"{BIAS_UNITS} units" if index == 0 else "")
-x = 11200 + 300 * ((BIAS_UNITS - 1) // 12 + 1) + 200
-sheet.mos("pfet_01v8_lvt", "MBP", "vcp", "vcp", "hb", "VDD", x, 0, CASCODE["width"], CASCODE["length"],
-          note="M5's density")
+# vcp sits one mirror VSG below VDD, from MD at the mirror's density and source drop, so M4's
+# VSD is the mirror's VSG less the cascode's and follows M4's vdsat from corner to corner. A
+# resistor drop (RB, 23 units) did not: being PTAT, it had to cover vdsat at ff with low passives
+# and then left MXc 117 mV at fs with high passives, where the mirror's current is least.
+column(11200, "PMOS cascode bias: MD replicates the mirror's VSG, so M4's VSD is VSG(M3) - VSG(M6)")
+REPLICA_UNITS = 4
+REPLICA_WIDTH = 23.3
+nodes = ["VDD", *(f"qd_{index}" for index in range(1, REPLICA_UNITS)), "qd"]
+for index in range(REPLICA_UNITS):
+    sheet.resistor("res_high_po", f"RSD{index}", nodes[index + 1], nodes[index], 11200, 80 * index, **UNIT,
+                   note=f"{REPLICA_UNITS} units, RSA's drop at MD's current" if index == 0 else "")
+x = 11200 + 500
+# MD's W is a little over M3's because NB gives it 3 to 7 % more current than M3 carries.
+sheet.mos("pfet_01v8_lvt", "MD", "vcp", "vcp", "qd", "VDD", x, 0, REPLICA_WIDTH, MIRROR["length"],
+          note="M3's density and VSG")
 # vcp takes its current from NB, not from the cell: from the cell it came up with the tails and
 # lagged them, so the mirror's diode loop was open while the tails pulled g low, and M4 then
 # kicked VREF by 50 % at a 1 us ramp. NB is up about 5 us before the cell at -40 C.

@@ -119,7 +119,107 @@ lose all of it. Between them MXc's VSD and M4's margin get only the VSG less M4'
 142 mV at this corner, so no choice of RB meets 140 mV for MXc at fs with high passives while M4
 stays at its vdsat with low passives.
 
-**Open.** MX's VSD would have to follow M4's vdsat, for example from a replica of M4 at the same
-current density in place of RB's fixed drop. That is not built. The rows summer_mxc_vsd_skewed and
-summer_m5_margin_skewed in signoff/pepvgoref_skewed.toml hold the case and stand on the pending
-list with these figures.
+**Fix.** RB and its diode MBP are gone. vcp now comes from MD, a diode-connected copy of the
+mirror device at the mirror's current density and source drop, fed from NB by MBN and MBNc as
+before. MD sits one mirror VSG below VDD, so M4's VSD becomes the mirror's VSG less the cascode's
+VSG. Both are lvt VSGs at nearly the same current, so M4's margin above vdsat moves much less
+between corners than RB's PTAT drop did. The mirror also went to a lower W/L at the same gate
+area, which adds about 19 mV to VSG less vdsat at fs, 125 C. gm/Id falls with the W/L, so the
+current matching is no worse than with W 28, L 10.7.
+
+| Device | Before | After |
+|---|---|---|
+| M3, MX | W 28, L 10.7 | W 22, L 13.6 |
+| M4 | W 56, L 10.7 | W 44, L 13.6 |
+| RB, MBP | 23 units, W 150, L 3 | removed |
+| MD | none | W 23.3, L 13.6, source through RSD (4 units) |
+| M5, MXc, M6, RL, RSA, RSB, MBN, MBNc | | unchanged |
+
+MD is 6 % wider than M3 because NB gives it 3 to 7 % more current than M3 carries (1.03 times
+at ff, 125 C with low passives, 1.066 times at fs, 125 C with high passives). That spread is
+also what MD cannot follow. M4's margin at fs with high passives is 15 mV above the one at ff
+with low passives, against 24 mV with RB. A VT mismatch between MD and M3 (0.9 mV for one
+sigma at these sizes) moves M4's VSD one for one. An error in MBN's current moves it by 1.3 mV
+per percent, through MD's VSG, where the same error moved RB's drop by 2.5 mV per percent.
+
+### Attempts
+
+Every attempt below was run by ngspice on the dcop and psrr decks of a signoff sim run (the
+dcop of signoff/pepvgoref_skewed.toml, and dcop and psrr of signoff/pepvgoref.toml at
+ff_1v98_125 and ss_1v62_m40), with the summer's subcircuit edited in the deck's netlist. The
+summer is from its schematic and kuijk_core is extracted. MXc and M5 are read at fs, 125 C, high
+passives, 1.62 V; M4 and M6 above their vdsat at ff_1v98_125, 1.62 V; PSRR at 100 kHz at
+ss_1v62_m40 and at DC at ff_1v98_125, 1.62 V. The limits are 140 mV, 100 mV, 30 dB and 45 dB.
+
+| # | Change | MXc VSD (mV) | M5 above vdsat (mV) | M4 above vdsat, ff (mV) | M6 above vdsat, ff (mV) | PSRR 100 kHz (dB) | PSRR DC, ff (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | before (RB 23 units, mirror W 28, L 10.7) | 117.5 | 86.0 | 5.3 | 176.6 | 31.32 | 46.08 |
+| 1 | RSA, RSB 6 units, RB 31 units | 130.7 | 99.5 | 7.2 | 90.8 | | |
+| 1b | RSA, RSB 3 units, RB 25 units | 120.8 | 89.5 | | | 31.02 | 45.97 |
+| 2 | mirror W 24, L 12.5, RB 26 units | 121.0 | 89.6 | 10.7 | 144.4 | 30.95 | 45.87 |
+| 2b | mirror W 20, L 15, RB 30 units | 125.5 | 94.1 | 16.7 | 101.5 | 30.42 | 44.53 |
+| 3 | triode replica MR, mirror W 28, L 10.7 | 136.0 | 105.3 | 2.7 | 179.0 | 31.25 | 45.94 |
+| 3b | triode replica MR, mirror W 24, L 12.5 | 141.1 | 110.5 | 9.2 | 145.8 | 30.89 | 45.81 |
+| 3c | cascode gates on g, no bias branch | 133.7 | 103.0 | 4.9 | 177.0 | 29.45 | 46.06 |
+| 4 | diode replica MD, mirror W 28, L 10.7 | 133.4 | 102.6 | -0.8 | 182.3 | 31.34 | 45.73 |
+| 5 | diode replica MD, mirror W 22, L 13.6 | 144.7 | 114.1 | 4.7 | 133.2 | 30.74 | 45.16 |
+
+1. Body effect. Larger source resistors, with RB grown by the same drop, raise the mirror's VT
+   by only 0.23 mV per mV of drop (VSG up 18.6 mV for 82 mV more drop). M4, M6 and the source
+   drop share VDD - VREF, 0.50 V at 1.62 V, so M6 fell to 91 mV above vdsat before MXc reached
+   140 mV. One more unit alone (1b) cost 0.3 dB at 100 kHz. Dropped.
+2. Lower W/L at the same area. VSG less vdsat grows by about a third of the added VSG, but
+   vdsat grows as well, most at ff with low passives, and RB must cover it there. The gain at fs
+   is then a few mV, while M6's margin, the PSRR at DC at ff and at 100 kHz fall. For W 14,
+   L 21.4 ngspice finds no pfet_01v8_lvt model bin. Dropped as the only change.
+3. A replica MR of the mirror in triode, its gate on a diode MD at the mirror's density, MR's
+   drain feeding MBP, sized so that MR carries 95 to 96 % of what it would in saturation. It
+   tracks vdsat (M4 8 mV apart between the two corners), but it works at the knee, where 1 % of
+   current ratio between MR and MD moves MX's VSD by 13 mV. That ratio rests on two small NB
+   sinks and a device pair, so mismatch would undo the margin. Tying the cascode gates to g
+   (3c) tracks as well with no ratio at all, but their gates load the diode node and the PSRR at
+   100 kHz fell below 30 dB. Dropped.
+4. A plain diode MD in place of RB and MBP, described under Fix. With the old mirror MXc still
+   lacks 7 mV at fs, and M4 sits just below vdsat at ff.
+5. MD with the mirror at W 22, L 13.6 and MD at W 23.3, the W set for M4 about 5 mV above
+   vdsat at ff as before. Kept.
+
+### Results
+
+From signoff sim with the committed summer (schematic), kuijk_core extracted:
+
+| Row | Corner | Value | Before |
+|---|---|---|---|
+| summer_mirror_vsg_skewed | fs_1v98_rhigh, 1.62 V | 389.8 mV | 330.2 mV |
+| summer_mxc_vsd_skewed | fs_1v98_rhigh, 1.62 / 1.98 V | 144.7 / 146.5 mV | 117.5 / 118.1 mV |
+| summer_m5_margin_skewed | fs_1v98_rhigh, 1.62 / 1.98 V | 114.1 / 116.3 mV | 86.0 / 87.0 mV |
+| summer_mirror_vsg_hot | ff_1v98_125, 1.62 V | 485.2 mV | 421.9 mV |
+| summer_mx_vsd_hot | ff_1v98_125, 1.62 V | 253.6 mV | 209.5 mV |
+| summer_mxc_vsd_hot | ff_1v98_125, 1.62 V | 231.5 mV | 212.4 mV |
+| summer_m5_margin_hot | ff_1v98_125, 1.62 V | 199.6 mV | 180.4 mV |
+| psrr_dc_fast_hot_low_supply | ff_1v98_125, 1.62 V | 45.16 dB | 46.08 dB |
+| psrr_dc | ff_1v98_125 | 52.35 dB | 51.81 dB |
+| psrr_100k_stretch | ss_1v62_m40 | 30.74 dB | 31.32 dB |
+| vref_line_cold_1v55 | ss_1v62_m40, 1.55 V | 0.064 mV | 0.040 mV |
+| tc_trimmed_skewed | fs_1v98_rhigh | 14.40 ppm/C | 12.87 ppm/C |
+| vref_trimmed_skewed | fs_1v98_rhigh | 0.144 mV | 0.019 mV |
+| tc_trimmed | tt | 3.23 ppm/C | not rerun |
+| startup | tt, -40 C, 1 us ramp | 7.10 us | 6.98 us |
+| startup_overshoot | tt, -40 C, 1 us ramp | 7.20 % | 6.50 % |
+| startup_overshoot | tt, worst of both ramps and ends | 7.30 % (-40 C, 100 us ramp) | |
+
+The runs are dcop of signoff/pepvgoref_skewed.toml, dcop and psrr of signoff/pepvgoref.toml at
+ff_1v98_125 and ss_1v62_m40, trim of both configurations (fs_1v98_rhigh, tt) and startup at tt,
+all with --samples 0. The "before" figures are the same benches on the summer of commit d250bcb
+(startup only at -40 C with the 1 us ramp).
+
+The cost is PSRR. M4 now takes 44 mV more VSD at ff, 125 C, which comes out of M6, and the
+PSRR at DC at ff, 1.62 V is 0.9 dB lower, 0.16 dB above its row. The lower W/L costs 0.6 dB of
+PSRR at 100 kHz at ss_1v62_m40 (attempt 4, with the old mirror, reads 31.34 dB). At ss_1v62_m40 and 1.55 V
+(edited deck as in the attempts) M1 and MC1 are 130 and 116 mV above vdsat, and M4 is 46 mV.
+
+The trimmed TC at fs_1v98_rhigh rose from 12.87 to 14.40 ppm/C. VREF still falls by 1.41 mV from
+110 to 125 C (1.34 mV before) with MXc and M5 now inside their rows, so that fall is not set by
+the summer's headroom. The rest of the rise is a higher cold end, 0.83 mV above VREF at 80 C at
+-40 C against 0.69 mV before. At start-up the dip to 0 V at tt, -40 C sets the overshoot, and it
+grew from 6.50 to 7.20 % with the 1 us ramp.
