@@ -365,11 +365,12 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - high
      - The bootstrap's I3-low sense, cascoded like the I3 mirror so that it reads I3 itself,
        drives an inverter whose output I3_LOW holds the summer's n-cell off (MH on the tails'
-       gate) and its mirror gate at VDD (MHP) whenever I3 is below about half its value, after
-       a dip as at power-up (doc/notes/supply_dip.md). Open: at sf, 1.62 V, -40 C the dip to
-       0 V still overshoots by 33.1 %, because the core's own VO overshoots there (the core
-       OTA's load recovers at its tail current); 9.0 % at ff_1v98_125, -40 C. It stands on the
-       pending list.
+       gate) whenever I3 is below about half its value, after a dip as at power-up. At sf,
+       1.62 V, -40 C the dip to 0 V still overshot by 33.1 %: the bias multiplier restarted
+       only after 1.5 us, and VO ran up meanwhile. A 0.4 pF MIM from VDD to the bias cell's
+       start-up node (Cstart) now restarts it as the supply returns, and that case overshoots by
+       1.93 % (doc/notes/supply_dip.md, which also records why a hold on the summer's mirror
+       gate was tried and taken out).
      - The startup bench runs the ramp and then dips to 0 V and to 1.0 V for 2 us in every
        case, so the rows startup and startup_overshoot judge the worst of the three events;
        make crossings runs it at the crossing cases.

@@ -71,11 +71,6 @@ sheet.mos("nfet_01v8_lvt", "MT2", "s2", "nc", "VSS", "VSS", 800, 120, 40, 2, not
 # HOLD comes from the bootstrap while I3 is low. It empties the n-cell, so the tails carry
 # nothing and VREF follows VO until VBE3 is up; on release the cell restarts from its switch.
 sheet.mos("nfet_01v8", "MH", "nc", "HOLD", "VSS", "VSS", 800, 240, 1, 1, note="tails off while I3 is low")
-# A dip leaves the mirror gate g low, and with the tails off only the small diode MX would pull it
-# back, so M4 kept pouring current into VREF. While HOLD is high MHP holds g at VDD instead.
-sheet.mos("pfet_01v8", "MHIp", "hold_bar", "HOLD", "VDD", "VDD", 800, 360, 1, 1, note="HOLD inverted")
-sheet.mos("nfet_01v8", "MHIn", "hold_bar", "HOLD", "VSS", "VSS", 800, 480, 0.42, 1)
-sheet.mos("pfet_01v8", "MHP", "g", "hold_bar", "VDD", "VDD", 800, 600, 2, 1, note="mirror off while held")
 
 column(1200, "NMOS cascodes")
 sheet.mos("nfet_01v8_lvt", "MC1", "gd", "vcn", "d1", "VSS", 1200, 0, 32, 4, note="low VGS, keeps pair drains equal")

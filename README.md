@@ -35,7 +35,7 @@ there.
 |---|---|
 | kuijk_core | Q1:Q2:Q3 = 8:1:1. R2a (15 units) feeds R1, whose top section is four units in parallel with a string of 127 short pieces. Two levels of lvt transmission gates take the r2 tap to INN: r2[3:0] picks a tap in each group of 16 and r2[6:4] picks the group, decoded by NAND gates in the cell. INP reaches VBE2 through a copy of the same gates, so both inputs see the same switches and the same leakage. A 0.52 pF capacitor from VO to INN closes the loop above the trees' pole. |
 | core_ota | Two-stage OTA, nfet_01v8_lvt pair (W 320, L 2, sized for its offset against r2's range) with lvt cascodes on a tail of 4 uA at a tenth of the NB unit's current density, lvt PMOS output stage driving VO. It is compensated through the cascode (current-buffer), so the output PMOS's gate follows VDD above the dominant pole. Its start-up kick is released when the drop across R2b (VO - INP) shows the Q2 branch above about a fifth of nominal, and it pulls the output gate only down to a reference, which limits the kick's current to about 10 uA. |
-| summer | Degenerated lvt pair (W 80, L 4) feeding an lvt PMOS mirror near moderate inversion (W 28, L 10.7), so that its VSG stays above 0.3 V when hot at every process corner, with cascodes on both sides; its diode side is split in two halves so that the cascodes keep their headroom at fast, 125 C and 1.62 V. Its output current flows into VREF through R4 from VO. r4[7:0] trims R3 through a graded ladder whose switches each carry a dummy on the complement gate, so a code step hardly kicks the loop; the decode is at L 1. The tails copy an n-cell with a start-up switch that pulls one NB unit from it until the cell's own copy outruns it; HOLD empties the cell and holds the mirror's gate at VDD while I3 is low. The PMOS cascode bias runs from NB, so it is up before the tails. |
+| summer | Degenerated lvt pair (W 80, L 4) feeding an lvt PMOS mirror near moderate inversion (W 28, L 10.7), so that its VSG stays above 0.3 V when hot at every process corner, with cascodes on both sides; its diode side is split in two halves so that the cascodes keep their headroom at fast, 125 C and 1.62 V. Its output current flows into VREF through R4 from VO. r4[7:0] trims R3 through a graded ladder whose switches each carry a dummy on the complement gate, so a code step hardly kicks the loop; the decode is at L 1. The tails copy an n-cell with a start-up switch that pulls one NB unit from it until the cell's own copy outruns it; HOLD empties the cell while I3 is low. The PMOS cascode bias runs from NB, so it is up before the tails. |
 | bootstrap | Single-stage lvt OTA holding R5 (71 % res_high_po, 29 % res_generic_po) at VREF through an lvt PMOS pass device (W 192, L 4), with a cascoded M = 1 mirror for I3 whose two drains sit alike, each device 0.1 V above its vdsat at both temperature ends. Its compensation capacitor runs from the pass gate to VDD. r5[4:0] trims R5 at its foot. While a 1/16 copy of the pass current, cascoded like the I3 mirror, shows I3 below about half its value, four NB units help the OTA pull the pass gate, and the flag I3_LOW holds the summer off, so VBE3 is up before the summer amplifies VBE2 - VBE3, at power-up and after a supply dip alike. |
 | bias | Weak-inversion beta multiplier on res_high_po with its start-up; NB is the gate line of the NMOS unit (W 2, L 4, 1 uA at tt, 27 C), SU the tail current of the kick's sense pair. |
 | atb_mux | Three matched transmission gates (nfet_01v8 W 2 L 1, pfet_01v8 W 5 L 0.15) from VBE2, VBE3 and VO to ATB, with their decode at L 1 so that it hardly leaks when hot. Each node sees exactly one gate, selected or not, so VBE2 and VBE3 carry the same load. atb_sel = 0 opens every gate and holds ATB at VSS through a weak NMOS. No static current. |

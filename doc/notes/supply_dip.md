@@ -99,3 +99,31 @@ to 0 V (settled in 7.78 us) and 2.24 % for the ramp. At the three locked corners
 both temperature ends, the worst overshoot is 2.74 %, the dip to 1.0 V at ff_1v98_125, 125 C
 (2.83 % before), and the longest settling 7.99 us at ss_1v62_m40, -40 C (signoff sim of startup,
 extracted core). make crossings runs the other cases.
+
+## The mirror hold taken out again
+
+**Seen.** Once MHP was in, every operating point took about twice the Newton iterations: 3089
+against 1519 without it for the dcop deck at ss_1v62_m40, 1.62 V (ngspice rusage on a copy of
+that deck, present circuit). The trim bench runs about 80 operating points per corner, so the
+trims, which are most of CI, took twice as long, and CI ran 45 minutes.
+
+**Cause.** The hold inverter and MHP sit on the mirror gate, the summer's highest-gain node, and
+the pseudo-transient that finds each operating point passes through the hold on its way up. MHP
+was put in when the bias came back slowly after a dip and the mirror gate came back low with it;
+with Cstart the multiplier restarts at once, so the case it was for no longer arises.
+
+**Fix.** MHP and its inverter are removed; MH still holds the tails off while I3 is low. startup
+without MHP, 1 us ramp (signoff sim of runs/crossings.toml, extracted core):
+
+| Case | Ramp | Dip to 0 V | Dip to 1.0 V | Settling |
+|---|---|---|---|---|
+| sf_1v62_125, 125 C | 0.00 % | 0.00 % | 0.00 % | 4.36 us |
+| sf_1v62_125, -40 C | 2.20 % | 1.93 % | 2.35 % | 8.28 us |
+| ss_1v62_125, 125 C | 0.00 % | 0.00 % | 2.76 % | 4.38 us |
+| ff_1v98_125, 125 C | 0.00 % | 0.00 % | 5.16 % | 4.13 us |
+| fs_1v62_125, 125 C | 0.00 % | 0.00 % | 6.75 % | 4.19 us |
+
+The dip to 0 V at sf, 125 C, for which MHP was built, now overshoots by nothing. The dip to
+1.0 V when hot overshoots more than with MHP (2.72 % at ff_1v98_125 with it), because the
+mirror gate is no longer held while the tails restart, but stays inside the 10 % of the
+startup_overshoot row. doc/crossings.md holds the other cases.
