@@ -345,18 +345,16 @@ was an estimate. Figures are from the extracted core with the other cells from t
        118 mV at fs, 125 C, MXc 12 mV of VSD, so MX carried less than M3 and the excess flowed
        through R4.
      - high
-     - Mirror at W 28, L 10.7 near moderate inversion, cascodes at L 3, RL at 4 units
-       (doc/notes/summer_mirror_hot.md). At fs, 125 C the VSG is 365 mV, MX 216 mV and MXc
-       149 mV of VSD, M5 114 mV above vdsat. M4 stays within 8 mV of its vdsat hot, which the
-       note explains. TC after trim at most 12.3 ppm/C over the 20 process, supply and passives
-       corners of doc/crossings.md (fs, 1.98 V, high passives; 6.9 with low passives), so the
-       aim of 10 is missed there. At fs, 125 C with high passives MXc has 117.5 mV and M5 86 mV,
-       below the table: open, on the pending list. doc/notes/tree_leakage.md now says where the
-       hot rise came from.
+     - Mirror at W 22, L 13.6 in moderate to strong inversion, cascodes at L 3, RL at 4 units,
+       and the cascodes' gate from MD, a diode copy of the mirror, in place of a resistor drop,
+       so that M4's VSD follows its vdsat (doc/notes/summer_mirror_hot.md, which records the
+       attempts). At fs, 125 C with high passives, 1.62 V, the VSG is 389.8 mV, MXc has 144.7 mV
+       of VSD and M5 114.1 mV above vdsat (CI run of e383339). TC after trim 14.4 ppm/C there,
+       so the aim of 10 is missed at that corner; doc/crossings.md has the other corners.
+       doc/notes/tree_leakage.md says where the hot rise came from.
      - Trim at every process corner at both supply ends in doc/crossings.md; signoff/
        pepvgoref_skewed.toml holds the trim and the mirror's headroom at fs, 1.98 V with high
-       passives in CI;
-       rows summer_mirror_vsg_hot, summer_mx_vsd_hot, summer_mxc_vsd_hot and
+       passives in CI; rows summer_mirror_vsg_hot, summer_mx_vsd_hot, summer_mxc_vsd_hot and
        summer_m5_margin_hot at ff_1v98_125.
    * - DR23
      - ss_1v62_m40, -40 C: a dip of the supply to 0 V for 2 us (100 ns edges) overshot VREF by
@@ -395,12 +393,12 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - The summer's M5 34 to 40 mV above vdsat at ff, 125 C; the bootstrap's MP and MP3 26 and 28
        mV above vdsat at ss, -40 C with r5 at full scale, 1.62 V.
      - medium
-     - M5 gets its margin from the mirror's larger VSG (114 mV at fs, 181 mV at ff, 125 C). MP
-       and MP3 at W 192, L 4 with MPC at W 128, L 2 and 33 units of cascode bias: MP 106 mV, MP3
-       108 mV at ss, -40 C, r5 = 31, and MPC 105 mV at ff, 125 C, 1.62 V
-       (doc/notes/bootstrap_margins.md).
+     - M5 gets its margin from the mirror's larger VSG (114.1 mV at fs, 125 C with high
+       passives, 199.6 mV at ff, 125 C). MP and MP3 at W 192, L 4 with MPC and MP3C at W 192,
+       L 2 and 33 units of cascode bias: MP 106.8 mV, MP3 109.0 mV at ss, -40 C, r5 = 31, and
+       MPC 117.9 mV at ff, 125 C, 1.62 V (CI run of e383339; doc/notes/bootstrap_margins.md).
      - Rows summer_m5_margin_hot, boot_pass_margin_cold, boot_mirror_margin_cold and
-       boot_cascode_margin_hot (dcop), and summer_m5_margin_skewed at fs_1v98_125.
+       boot_cascode_margin_hot (dcop), and summer_m5_margin_skewed at fs_1v98_rhigh.
    * - DR27
      - ff, 1.98 V, 125 C: minimum-length decoders leaked 5 to 7 uA in the summer and 5 to 7 uA
        in the core, so the supply current moved by over 20 % over the codes.

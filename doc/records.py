@@ -24,8 +24,8 @@ RECORDS = {
         "source": "`make crossings` (signoff sim of runs/crossings.toml; kuijk_core extracted from its layout, the other cells from their schematics)",
         "figures": {
             "trim": ["tc_ppm", "vref_err_mv", "r5_code", "r2_final_code", "r4_code"],
-            "dcop": ["vref_v", "vref_line_mv", "tail_margin_mv", "summer_mirror_vsg_mv", "summer_mxc_vsd_mv",
-                     "summer_m5_margin_mv", "boot_pass_margin_mv", "boot_cascode_margin_mv"],
+            "dcop": ["vref_v", "vref_line_mv", "tail_margin_mv", "summer_mirror_vsg_mv", "summer_mx_vsd_mv",
+                     "summer_mxc_vsd_mv", "summer_m5_margin_mv", "boot_pass_margin_mv", "boot_cascode_margin_mv"],
             "psrr": ["psrr_dc_db", "psrr_100k_db"],
             "pm_core": ["pm_deg"],
             "pm_boot": ["pm_deg"],

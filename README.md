@@ -118,47 +118,59 @@ $PYTHON_EXE with the klayout module).
 ## Results
 
 These figures come from the `signoff run signoff/pepvgoref.toml` that `.ci/run` made on a clean
-clone of commit 02fb14e on 2026-12-26 (spec/table.md of that run). .ci/run took 23 minutes on 8
-cores, 21 of them in the spec step and under a minute in the planted faults (3 of 3 caught), and
-ended SIGNOFF OPEN with only the model's row open. In every row kuijk_core is simulated from its
-extracted layout (capacitance only) and the other five cells from the schematic netlists that
-xschem writes into build/xschem; signoff's status column says "on the schematic" because those
-five are not drawn. Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff
-(1.98 V, 125 C, low R and C) unless it names its corner. The mismatch rows trim 30 fixed-seed
-samples at tt, each by the same procedure.
+clone of commit e383339 on 2026-12-26 (spec/table.md of that run). .ci/run took 51 minutes on 8
+cores, 50 of them in the spec step and under a minute in the planted faults (4 of 4 caught), and
+ended SIGNOFF OPEN with only the model's row open. That is over the 30 minutes CI aims at, and
+doc/notes/ci_time.md says why. In every row kuijk_core is simulated from its extracted layout
+(capacitance only) and the other five cells from the schematic netlists that xschem writes into
+build/xschem; signoff's status column says "on the schematic" because those five are not drawn.
+Each row holds at tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 125 C, low R
+and C) unless it names its corner. The mismatch rows trim 30 fixed-seed samples at tt, each by
+the same procedure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 15.414 | ppm/C | ff_1v98_125 | 3.3137 | 15.414 | met on the schematic |
-| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 9.3839 | ppm/C | tt sample 23 | 2.3973 | 9.3839 | met on the schematic |
-| PSRR at DC, 5 pF on VREF | at least 45 | 54.418 | dB | ff_1v98_125 | 54.418 | 67.008 | met on the schematic |
-| phase margin of the Kuijk core loop | at least 50 | 67.934 | deg | ff_1v98_125 | 67.934 | 83.26 | met on the schematic |
-| phase margin of the bootstrap loop | at least 50 | 64.944 | deg | ff_1v98_125 | 64.944 | 65.833 | met on the schematic |
-| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 8.1491 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 0 | 8.1491 | met on the schematic |
-| supply current, 27 C, 1.8 V, typical | at most 80 | 41.652 | uA | tt | 41.652 | 41.652 | met on the schematic |
-| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.3213 | uV/rtHz | tt | 1.3213 | 1.3213 | met on the schematic |
-| stretch: TC after trim at typical | at most 8 | 3.717 | ppm/C | tt | 3.717 | 3.717 | met on the schematic (stretch) |
-| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 30.31 | dB | ss_1v62_m40 | 30.31 | 35.914 | met on the schematic (stretch) |
-| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1123 | V | tt | 1.1123 | 1.1123 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.24395 | mV | ss_1v62_m40 | 0.05147 | 0.24395 | met on the schematic |
+| TC after the two-temperature trim, box method, -40 to 125 C | at most 20 | 4.7412 | ppm/C | ss_1v62_m40 | 2.9993 | 4.7412 | met on the schematic |
+| worst TC after trim, each fixed-seed mismatch sample trimmed by the procedure, typical | at most 35 | 10.985 | ppm/C | tt sample 23 | 0.19377 | 10.985 | met on the schematic |
+| PSRR at DC, 5 pF on VREF | at least 45 | 52.348 | dB | ff_1v98_125 | 52.348 | 62.418 | met on the schematic |
+| phase margin of the Kuijk core loop | at least 50 | 68.119 | deg | ff_1v98_125 | 68.119 | 83.385 | met on the schematic |
+| phase margin of the bootstrap loop | at least 50 | 57.356 | deg | ss_1v62_m40 | 57.356 | 61.257 | met on the schematic |
+| VREF within 1% of final, from the supply reaching 1.62 V; 1 us and 100 us ramps, both temperature ends | at most 30 | 8.0474 | us | ss_1v62_m40 temp=-40 tramp=1e-06 | 3.831 | 8.0474 | met on the schematic |
+| supply current, 27 C, 1.8 V, typical | at most 80 | 41.643 | uA | tt | 41.643 | 41.643 | met on the schematic |
+| output spot noise at 1 kHz, .noise, typical | at most 3 | 1.32 | uV/rtHz | tt | 1.32 | 1.32 | met on the schematic |
+| stretch: TC after trim at typical | at most 8 | 3.2341 | ppm/C | tt | 3.2341 | 3.2341 | met on the schematic (stretch) |
+| stretch: PSRR at 100 kHz, 5 pF on VREF | at least 30 | 30.742 | dB | ss_1v62_m40 | 30.742 | 35.366 | met on the schematic (stretch) |
+| VREF at 27 C, 1.8 V, trim pins at mid-scale: the core, bootstrap and summer regulate at the bandgap level | at least 1.05, at most 1.3 | 1.1126 | V | tt | 1.1126 | 1.1126 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| at each corner | at most 1 | 0.16222 | mV | ff_1v98_125 | 0.091243 | 0.16222 | met on the schematic |
 | model's trimmed VREF(T) against the transistors run with the model's codes, worst of seven temperatures | at most 0.5 |  | mV |  |  |  | not measured |
-| PSRR at DC, fast, 125 C, 1.62 V, low passives, 5 pF on VREF | at least 45 | 49.442 | dB | ff_1v98_125 vdd=1.62 | 49.442 | 49.442 | met on the schematic |
+| PSRR at DC, fast, 125 C, 1.62 V, low passives, 5 pF on VREF | at least 45 | 45.163 | dB | ff_1v98_125 vdd=1.62 | 45.163 | 45.163 | met on the schematic |
 | core OTA tail's drain above its vdsat, fast, 125 C, both supply ends: the input floor below VBE2 | at least 50 | 167.52 | mV | ff_1v98_125 vdd=1.98 | 167.52 | 168.8 | met on the schematic |
-| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.038931 | mV | ss_1v62_m40 vdd=1.55 | 0.038931 | 0.038931 | met on the schematic |
-| VREF's peak above its DC value during start-up, 1 us and 100 us ramps, both temperature ends | at most 10 | 0.0506 | % | tt temp=-40 tramp=0.0001 | 0 | 0.0506 | met on the schematic |
-| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 | 0.26065 | mV | tt sample 9 | 0.0015819 | 0.26065 | met on the schematic |
+| summer's PMOS mirror VSG, fast, 125 C, both supply ends | at least 300 | 485.15 | mV | ff_1v98_125 vdd=1.62 | 485.15 | 487.06 | met on the schematic |
+| summer's split diode MX, VSD, fast, 125 C, both supply ends | at least 140 | 253.47 | mV | ff_1v98_125 vdd=1.98 | 253.47 | 253.58 | met on the schematic |
+| summer's split-diode cascode MXc, VSD, fast, 125 C, both supply ends | at least 140 | 231.53 | mV | ff_1v98_125 vdd=1.62 | 231.53 | 233.55 | met on the schematic |
+| summer's cascode M5, VDS above vdsat, fast, 125 C, both supply ends | at least 100 | 199.6 | mV | ff_1v98_125 vdd=1.62 | 199.6 | 201.91 | met on the schematic |
+| VREF's move from 1.62 V down to 1.55 V, slow, -40 C, high passives | at most 1 | 0.063512 | mV | ss_1v62_m40 vdd=1.55 | 0.063512 | 0.063512 | met on the schematic |
+| bootstrap pass device MP's VDS above its vdsat, slow, -40 C, r5 at full scale, 1.62 V | at least 100 | 106.75 | mV | ss_1v62_m40 r5code=31 | 106.75 | 106.75 | met on the schematic |
+| I3 mirror MP3's VDS above its vdsat, slow, -40 C, r5 at full scale, 1.62 V | at least 100 | 108.95 | mV | ss_1v62_m40 r5code=31 | 108.95 | 108.95 | met on the schematic |
+| pass cascode MPC's VDS above its vdsat, fast, 125 C, r5 at full scale, 1.62 V | at least 100 | 117.87 | mV | ff_1v98_125 r5code=31 vdd=1.62 | 117.87 | 117.87 | met on the schematic |
+| VREF's peak above its DC value during start-up and after dips to 0 V and 1.0 V, 1 us and 100 us ramps, both temperature ends | at most 10 | 5.1558 | % | ff_1v98_125 temp=125 tramp=1e-06 | 0 | 5.1558 | met on the schematic |
+| after trim, \|VREF(27 C) - fitted VGO\| over each fixed-seed mismatch sample, typical | at most 1 | 0.37101 | mV | tt sample 3 | 0.020253 | 0.37101 | met on the schematic |
 
-Over the 30 mismatch samples the trim picked r2 from 20 to 84, r5 from 13 to 18 and r4 from 79 to
-138 (doc/notes/r2_range.md has the sizing of the two input pairs that keeps r2 inside its range).
-The model row has no bench yet. The untrimmed VREF at mid-scale codes is 1.112 V at tt against a
-fitted VGO of 1.110 V. After trim, VREF at ff rises by 2.8 mV from 80 to 125 C, which sets that
-corner's 15.4 ppm/C (see doc/notes/tree_leakage.md). The PSRR at 100 kHz stretch is met with
-0.3 dB to spare at ss_1v62_m40. signoff run signoff/kuijk_core.toml in the same CI run ended
-SIGNOFF PASS.
+Over the 30 mismatch samples the trim picked r2 from 22 to 77, r5 from 12 to 17 and r4 from 60 to
+125 (doc/notes/r2_range.md has the sizing of the two input pairs that keeps r2 inside its range).
+The model row has no bench yet. The untrimmed VREF at mid-scale codes is 1.113 V at tt. The PSRR
+at DC at ff, 125 C and 1.62 V has 0.16 dB to spare and the PSRR at 100 kHz stretch 0.74 dB at
+ss_1v62_m40, both since the summer's cascode bias became a diode copy of its mirror
+(doc/notes/summer_mirror_hot.md). In the same CI run signoff/kuijk_core.toml ended SIGNOFF PASS,
+and signoff/pepvgoref_skewed.toml, the kit's fs corner at 1.98 V and 125 C with high passives,
+ended SIGNOFF PASS: TC after trim 14.4 ppm/C, VREF 0.14 mV from the fitted VGO, and the summer's
+mirror VSG 389.8 mV, MXc 144.7 mV and M5 114.1 mV above its vdsat at 1.62 V.
 
-The crossings of the supply, temperature and passives ranges (`make crossings`) are recorded in
-doc/crossings.md, and start-up over 30 mismatch samples in the cold (`make startup-mismatch`) in
-doc/startup_mismatch.md; both were run again on the extracted core, outside CI.
+The crossings of the supply, temperature and passives ranges at all five process corners
+(`make crossings`) are recorded in doc/crossings.md, and start-up over 30 mismatch samples in the
+cold (`make startup-mismatch`) in doc/startup_mismatch.md; both run on the extracted core, outside
+CI. doc/crossings.md was run on the circuit of these results; doc/startup_mismatch.md is from an
+earlier circuit (commit 02fb14e), before the start-up bench had its supply dips.
 
 ![VREF after trim](doc/plots/vref_trimmed.png)
 

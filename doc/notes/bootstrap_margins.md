@@ -25,3 +25,13 @@ boot_cascode_margin_hot hold these.
 reference latched with VREF at 1.69 V at every corner. The generator places the chain 13 units a
 column, so the 27th unit fell on the column of MBB and MNB, and xschem joins labels that land on
 the same point. The chain now takes 17 units a column.
+
+## The cascodes at fs when hot
+
+**Seen.** With fs at 125 C added to make crossings, MPC at W 128, L 2 fell short of 0.10 V above
+its vdsat there. That run's record was not kept, so its figure is not given here.
+
+**Fix.** MPC and MP3C are at W 192, L 2, and MBB, which sets their gate, at W 48, L 2 to keep
+MPC's current density. In the CI run of e383339 (dcop, r5 at full scale) MP has 106.8 mV and MP3
+109.0 mV above vdsat at ss_1v62_m40, 1.62 V, and MPC 117.9 mV at ff_1v98_125, 1.62 V. pm_boot is
+57.4 degrees at ss_1v62_m40, the least of the three locked corners.

@@ -21,3 +21,35 @@ fault's start-up, idd and dcop runs at all their corners took 26 s together.
 
 .ci/run on a clean clone of 02fb14e (2026-12-26) took 23 minutes: 21 in the spec step, 36 s in
 the faults.
+
+## Over the aim again
+
+**Seen.** .ci/run on a clean clone of d250bcb took 45 minutes, and on e383339 51 minutes
+(2026-12-26), 50 of them in the spec step. With eight at once, each of the 33 trims took 7 to
+16 minutes (tt 655 s, ss_1v62_m40 944 s, ff_1v98_125 433 s in the e383339 run).
+
+**Cause.** Each trim reads about 60 operating points (64 at tt, 59 of them different), and
+op_live.spice finds each one from scratch by gmin stepping (optran 1 1 1 skips the direct Newton
+solve). That costs more Newton iterations with every hold and sense that the supply dips brought
+in. The dcop deck at ss_1v62_m40, 1.62 V, counted with ngspice's rusage on a copy of the deck:
+
+| Circuit | Newton iterations |
+|---|---|
+| 02fb14e, CI 23 minutes | 934 |
+| 25ee9f6, after the summer's hold MH and the bootstrap's I3-low sense | 1559 |
+| d250bcb, with the summer's mirror hold MHP | 3089 |
+| e383339, MHP taken out | 1519 |
+
+Each ngspice start also spends 26 to 36 s expanding the netlist, which the trim pays once and
+every other run pays per deck.
+
+**Done.** MHP is out (doc/notes/supply_dip.md). The start-up bench waits 40 us instead of 80 us
+after the ramp, at a 20 ns step instead of 10 ns, which about halves its runs (3 minutes instead of
+6.5 at sf_1v62_125, -40 C). make signoff runs the core's and the skewed corner's configurations
+beside the main one.
+
+**Open.** CI stays over its 30 minutes. What would bring it back is a trim that starts each
+operating point from the one before (a nodeset of the last solution, so that the direct Newton
+solve needs a few iterations) rather than gmin stepping from zero, with the live test still
+judging every point. That is not built. Which of the changes between 02fb14e and 25ee9f6 added
+the other 600 iterations has not been bisected.

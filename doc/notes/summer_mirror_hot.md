@@ -223,3 +223,9 @@ The trimmed TC at fs_1v98_rhigh rose from 12.87 to 14.40 ppm/C. VREF still falls
 the summer's headroom. The rest of the rise is a higher cold end, 0.83 mV above VREF at 80 C at
 -40 C against 0.69 mV before. At start-up the dip to 0 V at tt, -40 C sets the overshoot, and it
 grew from 6.50 to 7.20 % with the 1 us ramp.
+
+The start-up figures above were run with the summer's mirror hold MHP and before the bias
+restart of doc/notes/supply_dip.md. In the CI run of e383339, with both changes, the worst
+overshoot at the locked corners is 5.16 % (ff_1v98_125, 125 C, dip to 1.0 V) and the longest
+settling 8.05 us (ss_1v62_m40, -40 C, 1 us ramp); the trimmed TC is 3.2 ppm/C at tt, 4.7 at
+ss_1v62_m40, 3.0 at ff_1v98_125 and 14.4 at fs_1v98_rhigh.
