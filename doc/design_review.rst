@@ -115,7 +115,9 @@ no simulation.
        cascoded bias cell, and a cascoded I3 mirror whose drains sit alike. 49.5 dB there in
        the CI run of 2026-12-25, after the start-up changes (50.0 dB before them, with the
        summer at 2.3 mV/V and the bootstrap at 0.35 mV/V); 49.4 dB in the CI run of 02fb14e
-       (extracted core, after L5), and at least 48.5 dB at the crossings.
+       (extracted core, after L5), and at least 48.5 dB at the crossings. Since the summer's
+       cascode bias became a diode copy of its mirror, 45.16 dB at ff_1v98_125, 1.62 V in the CI
+       run of e383339 and at the crossings (doc/crossings.md).
      - Project row psrr_dc_fast_hot_low_supply (psrr at ff_1v98_125 with vdd 1.62); psrr at every
        crossing in doc/crossings.md.
    * - DR11
@@ -146,8 +148,10 @@ no simulation.
        capacitor from the pass gate to VDD. 27.7 to 30.3 dB at the locked corners on the
        schematic. On the extracted core it read 32.3 to 36.7 dB there (CI run of 2026-12-25 on
        the drawn core); since the core OTA's pair and CFF grew four times (L5) it reads 30.3 dB
-       at ss_1v62_m40 and at least 30.25 dB at the crossings (doc/crossings.md), with 29.8 dB
-       when the pair was W 160, L 4. A 1.62 to 1.98 V step in 1 us moves VREF 8.5 mV instead of
+       at ss_1v62_m40 and at least 30.25 dB at the crossings, with 29.8 dB when the pair was
+       W 160, L 4. With the summer's mirror at W 22, L 13.6 it reads 30.74 dB at ss_1v62_m40 (CI
+       run of e383339) and at least 30.48 dB at the crossings (ss, 1.55 V, -40 C;
+       doc/crossings.md). A 1.62 to 1.98 V step in 1 us moves VREF 8.5 mV instead of
        58 mV (tt, block run, before L5).
      - psrr_100k_stretch, met on the extracted core; pm_core and pm_boot at every corner.
    * - DR14

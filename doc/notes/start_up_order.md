@@ -27,8 +27,8 @@ near VDD and MSB's gate is above its source.
 
 With these, and MSW as an lvt device (pc sits about 0.6 V below VDD, where a regular-threshold
 switch hardly conducted at ss and -40 C), startup at ss_1v62_m40, -40 C, 1 us ramp reads 7.99 us
-with 3.65 % overshoot, and at most 8.38 us and 3.65 % at every corner of the crossings
-(doc/crossings.md, schematic).
+with 3.65 % overshoot, and at most 8.38 us and 3.65 % at every corner of the crossings of that
+circuit (make crossings, schematic, before the supply dips were added).
 
 **Seen on the way.** The first slew aid was one lvt NMOS from the pass gate to x, gated by
 VREF. Its own drain current flowed into x and R5, so x rose without I3 and the aid let go with

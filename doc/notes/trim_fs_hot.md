@@ -12,3 +12,9 @@ not probed in this run.
 
 **Fix.** The summer's mirror at about a tenth of its W/L with its gate area kept (DR22). The trim
 at all five process corners in make crossings shows whether the rise is gone.
+
+**Result.** make crossings on the circuit of e383339 (summer mirror at W 22, L 13.6 with its
+replica bias) trims fs to 6.90 and 7.47 ppm/C with low passives at 1.62 and 1.98 V, and to 12.73
+and 14.38 ppm/C with high passives, the most of the 20 corners (doc/crossings.md, trim bench,
+extracted core). The TC limit of 20 holds at every corner; the aim of 10 is missed at fs with
+high passives.
