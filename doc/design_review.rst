@@ -371,8 +371,9 @@ was an estimate. Figures are from the extracted core with the other cells from t
        1.62 V, -40 C the dip to 0 V still overshot by 33.1 %: the bias multiplier restarted
        only after 1.5 us, and VO ran up meanwhile. A 0.4 pF MIM from VDD to the bias cell's
        start-up node (Cstart) now restarts it as the supply returns, and that case overshoots by
-       1.93 % (doc/notes/supply_dip.md, which also records why a hold on the summer's mirror
-       gate was tried and taken out).
+       1.93 %, and no crossing case overshoots by more than 6.98 % (doc/crossings.md;
+       doc/notes/supply_dip.md also records why a hold on the summer's mirror gate was tried and
+       taken out).
      - The startup bench runs the ramp and then dips to 0 V and to 1.0 V for 2 us in every
        case, so the rows startup and startup_overshoot judge the worst of the three events;
        make crossings runs it at the crossing cases.
@@ -417,8 +418,8 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - medium
      - Slower gate edges made the kick larger, because it is the charge of the opening switches
        that counts. Each R3 switch has a dummy of its own width gated by the complement, which
-       takes the charge back. The step now kicks VREF by at most 2.78 mV (ff_1v98_125) and
-       settles within 2.32 us; r2 63 to 64 and r5 15 to 16 stay below 0.11 mV. Other major r4
+       takes the charge back. The step now kicks VREF by at most 2.91 mV (ff_1v98_125) and
+       settles within 2.30 us; r2 63 to 64 and r5 15 to 16 stay below 0.10 mV. Other major r4
        steps still kick 5 to 19 mV (31 to 32 the largest), which an on-chip trim search must
        allow for (doc/notes/r4_code_steps.md).
      - `make code-steps`, recorded in doc/code_steps.md.

@@ -7,15 +7,15 @@ generator, not this file.
 
 | Run | State | vref_step_mv | glitch_mv | settle_us |
 |---|---|---|---|---|
-| tt_step_2.0 | live | 0.531 | 0.105698 | 1.59705 |
-| tt_step_4.0 | live | 0.002 | 1.88262 | 0.452628 |
-| tt_step_5.0 | live | -1.04 | 0.00362661 | 1.75198 |
-| ss_1v62_m40_step_2.0 | live | 0.42 | 0.0774838 | 1.92504 |
-| ss_1v62_m40_step_4.0 | live | -0.06 | 1.07412 | 2.3197 |
-| ss_1v62_m40_step_5.0 | live | -0.79 | 0.00229879 | 1.68245 |
-| ff_1v98_125_step_2.0 | live | 0.689 | 0.0927132 | 1.37801 |
-| ff_1v98_125_step_4.0 | live | -0.014 | 2.77913 | 1.21234 |
-| ff_1v98_125_step_5.0 | live | -1.382 | 0 | 1.70674 |
+| tt_step_2.0 | live | 0.538 | 0.0909388 | 1.59705 |
+| tt_step_4.0 | live | 0 | 1.98263 | 1.35263 |
+| tt_step_5.0 | live | -1.042 | 0.00160818 | 1.77198 |
+| ss_1v62_m40_step_2.0 | live | 0.417 | 0.0756739 | 1.92504 |
+| ss_1v62_m40_step_4.0 | live | -0.053 | 1.21751 | 2.2997 |
+| ss_1v62_m40_step_5.0 | live | -0.794 | 2.06273e-06 | 1.70243 |
+| ff_1v98_125_step_2.0 | live | 0.693 | 0.0804039 | 1.39801 |
+| ff_1v98_125_step_4.0 | live | -0.01 | 2.91497 | 1.45241 |
+| ff_1v98_125_step_5.0 | live | -1.378 | 0 | 1.74674 |
 
 ## Summary
 
@@ -24,6 +24,6 @@ Runs without figures: none.
 
 | Bench | Figure | Least | at | Greatest | at |
 |---|---|---|---|---|---|
-| code_step | vref_step_mv | -1.382 | ff_1v98_125_step_5.0 | 0.689 | ff_1v98_125_step_2.0 |
-| code_step | glitch_mv | 0 | ff_1v98_125_step_5.0 | 2.77913 | ff_1v98_125_step_4.0 |
-| code_step | settle_us | 0.452628 | tt_step_4.0 | 2.3197 | ss_1v62_m40_step_4.0 |
+| code_step | vref_step_mv | -1.378 | ff_1v98_125_step_5.0 | 0.693 | ff_1v98_125_step_2.0 |
+| code_step | glitch_mv | 0 | ff_1v98_125_step_5.0 | 2.91497 | ff_1v98_125_step_4.0 |
+| code_step | settle_us | 1.35263 | tt_step_4.0 | 2.2997 | ss_1v62_m40_step_4.0 |

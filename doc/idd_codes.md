@@ -7,9 +7,9 @@ generator, not this file.
 
 | Run | State | r2_code | r4_code | r5_code | idd_ua |
 |---|---|---|---|---|---|
-| ff_1v98_125_code_set_0.0 | live | 0 | 0 | 0 | 56.5178 |
-| ff_1v98_125_code_set_1.0 | live | 64 | 128 | 16 | 58.4902 |
-| ff_1v98_125_code_set_2.0 | live | 127 | 255 | 31 | 60.7776 |
+| ff_1v98_125_code_set_0.0 | live | 0 | 0 | 0 | 56.5183 |
+| ff_1v98_125_code_set_1.0 | live | 64 | 128 | 16 | 58.4893 |
+| ff_1v98_125_code_set_2.0 | live | 127 | 255 | 31 | 60.7762 |
 
 ## Summary
 
@@ -21,4 +21,4 @@ Runs without figures: none.
 | idd | r2_code | 0 | ff_1v98_125_code_set_0.0 | 127 | ff_1v98_125_code_set_2.0 |
 | idd | r4_code | 0 | ff_1v98_125_code_set_0.0 | 255 | ff_1v98_125_code_set_2.0 |
 | idd | r5_code | 0 | ff_1v98_125_code_set_0.0 | 31 | ff_1v98_125_code_set_2.0 |
-| idd | idd_ua | 56.5178 | ff_1v98_125_code_set_0.0 | 60.7776 | ff_1v98_125_code_set_2.0 |
+| idd | idd_ua | 56.5183 | ff_1v98_125_code_set_0.0 | 60.7762 | ff_1v98_125_code_set_2.0 |

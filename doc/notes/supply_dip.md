@@ -126,4 +126,8 @@ without MHP, 1 us ramp (signoff sim of runs/crossings.toml, extracted core):
 The dip to 0 V at sf, 125 C, for which MHP was built, now overshoots by nothing. The dip to
 1.0 V when hot overshoots more than with MHP (2.72 % at ff_1v98_125 with it), because the
 mirror gate is no longer held while the tails restart, but stays inside the 10 % of the
-startup_overshoot row. doc/crossings.md holds the other cases.
+startup_overshoot row. make crossings on the circuit of e383339 ran the start-up bench at all
+14 crossing cases, both ramps and both temperature ends: the worst overshoot is 6.98 % (fs,
+1.98 V, 125 C, high passives, the dip to 1.0 V) and the longest settling 8.28 us (sf, 1.62 V,
+-40 C, 1 us ramp), doc/crossings.md. The four cases at 1.55 V have no figure there, because the
+bench times settling from the supply passing 1.62 V.
