@@ -24,8 +24,9 @@ the faults.
 
 ## Over the aim again
 
-**Seen.** .ci/run on a clean clone of d250bcb took 45 minutes, and on e383339 51 minutes
-(2026-12-26), 50 of them in the spec step. With eight at once, each of the 33 trims took 7 to
+**Seen.** .ci/run on a clean clone of d250bcb took 45 minutes, on e383339 51 minutes and on
+5390f1f, which has the same circuit, 43 minutes, 42 of them in the spec step (2026-12-26). The
+e383339 run shared the machine with a few short scratch simulations for part of its time. With eight at once, each of the 33 trims took 7 to
 16 minutes (tt 655 s, ss_1v62_m40 944 s, ff_1v98_125 433 s in the e383339 run).
 
 **Cause.** Each trim reads about 60 operating points (64 at tt, 59 of them different), and
