@@ -454,3 +454,9 @@ was an estimate. Figures are from the extracted core with the other cells from t
      - DR3 now describes the r4 pick onto VREF80(c) + d(c) T1/T0 and DR4 the pass count and its
        error.
      - Reading the rows against model/pepvgoref_model/procedure.py and model/trim_bench.py.
+   * - DR33
+     - The Ports table gave VREF's source resistance as about 160 kOhm, R4's value; the loop
+       through I3, VBE3 and the summer lowers it.
+     - low
+     - The Ports table says below 160 kOhm.
+     - No bench measures it.

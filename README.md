@@ -51,7 +51,7 @@ hand-written SPICE.
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | 0 V | |
-| VREF | output | about 1.11 V | reference; drives gates only, 5 pF allowed, source resistance about 160 kOhm |
+| VREF | output | about 1.11 V | reference; drives gates only, 5 pF allowed, source resistance below 160 kOhm |
 | ATB | output | 0 to VO | analog test pin for the trim; needs a meter of 1 GOhm or more |
 | r2[6:0] | input | static CMOS | R2/R1 tap, 64 at mid-scale, higher code raises VREF |
 | r4[7:0] | input | static CMOS | summer gain G, 128 at mid-scale, higher code raises G |
